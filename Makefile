@@ -1,0 +1,30 @@
+# NESTIC build and runs
+SHELL := /bin/bash
+CONFIG := signoff/nestic.toml
+CORNER ?= tt_27c_1v80
+
+LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+
+.PHONY: all netlists logic test signoff conversion clean
+
+all: netlists logic
+
+# SCHEMATICS
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschem/xschemrc -o $(@D) $< >$(@D)/$*.log 2>&1
+	@test -s $@ || { cat $(@D)/$*.log; exit 1; }
+
+# TESTS AND SIGN-OFF
+test: all
+	tclsh tests/all.tcl
+	signoff run $(CONFIG)
+
+conversion: all
+	signoff sim $(CONFIG) conversion --corner $(CORNER)
+
+clean:
+	rm -rf build
