@@ -18,6 +18,20 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschem/xschemrc -o $(@D) $< >$(@D)/$*.log 2>&1
 	@test -s $@ || { cat $(@D)/$*.log; exit 1; }
 
+# LOGIC
+RTL := rtl/sequencer_cosim.sv rtl/sequencer.sv rtl/counter.sv rtl/synchroniser.sv
+
+logic: build/logic/sequencer.so
+
+# vlnggen names its library after the first .v argument, so with .sv sources
+# alone it writes ".so", and it stops if an inputs.h is in its folder.
+build/logic/sequencer.so: $(RTL)
+	rm -rf $(@D)
+	mkdir -p $(@D)
+	cd $(@D) && ngspice vlnggen -- --top-module sequencer_cosim $(RTL:%=$(CURDIR)/%) >vlnggen.log 2>&1
+	@test -s $(@D)/.so || { cat $(@D)/vlnggen.log; exit 1; }
+	mv $(@D)/.so $@
+
 # TESTS AND SIGN-OFF
 test: all
 	tclsh tests/all.tcl

@@ -1,0 +1,13 @@
+source scripts/conversion.tcl
+
+conversion::guard {
+    set run [conversion::read [file join $env(SIGNOFF_DIR) conversion.raw] $env(SIGNOFF_VDD)]
+    set interval [dict get $run interval]
+    set code [dict get $run code]
+
+    measure::figure interval_ns [expr {$interval * 1e9}]
+    measure::figure count $code
+    measure::figure count_error_lsb [expr {abs($code - $interval / $conversion::clock_period)}]
+    measure::figure pd_reset_v [dict get $run pd_reset]
+    measure::figure first_trip_ns [expr {([dict get $run first] - [dict get $run reset_fall]) * 1e9}]
+}

@@ -1,0 +1,292 @@
+// Self-checking testbench of the conversion sequencer.
+`timescale 1ns / 1ps
+
+module sequencer_tb;
+
+  localparam realtime PERIOD      = 20.0;
+  localparam realtime FIRST_EDGE  = 10.0;
+  localparam int      NARROW_WIDTH = 4;
+
+  logic clk  = 1'b0;
+  logic rst  = 1'b0;
+  logic comp = 1'b1;
+
+  logic                   sel, done, early;
+  logic [23:0]            count;
+  logic                   narrow_sel, narrow_done, narrow_early;
+  logic [NARROW_WIDTH-1:0] narrow_count;
+
+  int passed = 0;
+  int failed = 0;
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  // DEVICES UNDER TEST
+  sequencer dut (
+    .clk   (clk),
+    .rst   (rst),
+    .comp  (comp),
+    .sel   (sel),
+    .done  (done),
+    .early (early),
+    .count (count)
+  );
+
+  sequencer #(.WIDTH(NARROW_WIDTH)) narrow (
+    .clk   (clk),
+    .rst   (rst),
+    .comp  (comp),
+    .sel   (narrow_sel),
+    .done  (narrow_done),
+    .early (narrow_early),
+    .count (narrow_count)
+  );
+
+  // UNKNOWN OUTPUT MONITOR
+  bit      reset_seen = 1'b0;
+  int      unknown_samples = 0;
+  realtime first_unknown;
+
+  // Icarus returns 1 from $isunknown on a concatenation, so an X or Z is
+  // found through the reduction XOR instead.
+  always @(negedge clk)
+    if (reset_seen && (^{sel, done, early, count, narrow_sel, narrow_done,
+                         narrow_early, narrow_count}) === 1'bx) begin
+      if (unknown_samples == 0) first_unknown = $realtime;
+      unknown_samples++;
+    end
+
+  // HELPERS
+  function automatic int edges_between(realtime start, realtime stop);
+    // Rising clock edges in (start, stop]. Stimulus never lands on an edge.
+    return $floor((stop - FIRST_EDGE) / PERIOD) - $floor((start - FIRST_EDGE) / PERIOD);
+  endfunction
+
+  function automatic int saturate(int value);
+    return (value > (1 << NARROW_WIDTH) - 1) ? (1 << NARROW_WIDTH) - 1 : value;
+  endfunction
+
+  task automatic report(string name, string why);
+    if (why == "") begin
+      $display("PASS %s", name);
+      passed++;
+    end else begin
+      $display("FAIL %s: %s", name, why);
+      failed++;
+    end
+  endtask
+
+  task automatic add_fault(inout string why, input string text);
+    if (why == "") why = text;
+    else why = {why, "; ", text};
+  endtask
+
+  task automatic check_cleared(inout string why, input string when);
+    if (sel !== 1'b0 || done !== 1'b0 || early !== 1'b0 || count !== '0 ||
+        narrow_sel !== 1'b0 || narrow_done !== 1'b0 || narrow_early !== 1'b0 ||
+        narrow_count !== '0)
+      add_fault(why, $sformatf("outputs not cleared %s (sel %b done %b early %b count %0d)",
+                               when, sel, done, early, count));
+  endtask
+
+  // Reset pulse that starts a little after a clock edge, with comp set
+  // to the given level for its whole length.
+  task automatic pulse_reset(inout string why, input realtime length, input logic level);
+    @(posedge clk);
+    #3.1;
+    comp = level;
+    rst  = 1'b1;
+    reset_seen = 1'b1;
+    #1.0;
+    check_cleared(why, "just after rst rose");
+    #(length - 1.0);
+    check_cleared(why, "at the end of rst");
+    rst = 1'b0;
+  endtask
+
+  task automatic wait_sel(inout string why, input realtime limit);
+    realtime start = $realtime;
+    while (sel !== 1'b1 && $realtime - start < limit) #1.0;
+    if (sel !== 1'b1) add_fault(why, "sel did not rise after the first trip");
+  endtask
+
+  // Comparator that returns high once sel has moved it to the low
+  // reference, then trips again at the given time.
+  task automatic second_trip(inout string why, input realtime when);
+    wait_sel(why, 200.0);
+    #12.0;
+    comp = 1'b1;
+    #(when - $realtime);
+    comp = 1'b0;
+  endtask
+
+  task automatic check_result(inout string why, input int expected, input realtime interval);
+    if (done !== 1'b1) add_fault(why, "done not set");
+    if (early !== 1'b0) add_fault(why, "early set");
+    if (sel !== 1'b1) add_fault(why, "sel not high");
+    if (count !== 24'(expected))
+      add_fault(why, $sformatf("count %0d, expected %0d", count, expected));
+    if ($abs(real'(count) * PERIOD - interval) >= PERIOD)
+      add_fault(why, $sformatf("count %0d is not within one clock of %.3f ns", count, interval));
+    if (narrow_count !== NARROW_WIDTH'(saturate(expected)))
+      add_fault(why, $sformatf("narrow count %0d, expected %0d", narrow_count, saturate(expected)));
+    if (narrow_done !== 1'b1) add_fault(why, "narrow done not set");
+  endtask
+
+  // Full conversion: first trip a given time after rst falls, second
+  // trip a given interval later.
+  task automatic conversion(inout string why, input realtime reset_length,
+                            input realtime first_delay, input realtime interval,
+                            output int expected);
+    realtime first, second;
+
+    pulse_reset(why, reset_length, 1'b1);
+    first = $realtime + first_delay;
+    second = first + interval;
+    #(first_delay);
+    comp = 1'b0;
+    second_trip(why, second);
+    expected = edges_between(first, second);
+    #200.0;
+    check_result(why, expected, interval);
+  endtask
+
+  // CASES
+  initial begin
+    string   why;
+    int      expected;
+    realtime first;
+    logic [23:0] held;
+
+    $timeformat(-9, 3, " ns", 0);
+    #0.5;
+
+    // Normal conversion
+    why = "";
+    conversion(why, 2000.0, 503.7, 2417.3, expected);
+    if (expected < 100) add_fault(why, "stimulus too short");
+    report("normal_conversion", why);
+
+    // Trip one clock after rst falls, with arming done during rst
+    why = "";
+    conversion(why, 2000.0, PERIOD, 1234.5, expected);
+    report("trip_one_clock_after_reset", why);
+
+    // Same trip after a reset too short to arm
+    why = "";
+    pulse_reset(why, 200.0, 1'b0);
+    comp = 1'b1;
+    #(PERIOD);
+    comp = 1'b0;
+    #300.0;
+    if (early !== 1'b1 || narrow_early !== 1'b1) add_fault(why, "early not set");
+    if (sel !== 1'b0) add_fault(why, "sel rose");
+    if (count !== '0 || narrow_count !== '0) add_fault(why, $sformatf("count %0d", count));
+    if (done !== 1'b0) add_fault(why, "done set");
+    report("trip_one_clock_after_short_reset", why);
+
+    // Arming completed after rst falls
+    why = "";
+    pulse_reset(why, 200.0, 1'b0);
+    comp = 1'b1;
+    first = $realtime + 300.0;
+    #300.0;
+    if (early !== 1'b0) add_fault(why, "early set while arming after rst");
+    comp = 1'b0;
+    second_trip(why, first + 777.7);
+    expected = edges_between(first, first + 777.7);
+    #200.0;
+    check_result(why, expected, 777.7);
+    report("arming_after_reset", why);
+
+    // Trip before arming
+    why = "";
+    pulse_reset(why, 2000.0, 1'b0);
+    #300.0;
+    if (early !== 1'b1) add_fault(why, "early not set");
+    comp = 1'b1;
+    #200.0;
+    comp = 1'b0;
+    #100.0;
+    comp = 1'b1;
+    #100.0;
+    comp = 1'b0;
+    #500.0;
+    if (early !== 1'b1) add_fault(why, "early did not hold");
+    if (sel !== 1'b0) add_fault(why, "sel rose");
+    if (done !== 1'b0) add_fault(why, "done set");
+    if (count !== '0) add_fault(why, $sformatf("count %0d after an early trip", count));
+    #1.3;
+    rst = 1'b1;
+    #1.0;
+    if (early !== 1'b0) add_fault(why, "early not cleared by rst");
+    rst = 1'b0;
+    report("trip_before_arming", why);
+
+    // Glitch inside blanking
+    why = "";
+    pulse_reset(why, 2000.0, 1'b1);
+    first = $realtime + 411.1;
+    #411.1;
+    comp = 1'b0;
+    wait_sel(why, 200.0);
+    #12.0;
+    comp = 1'b1;
+    #30.0;
+    comp = 1'b0;
+    #25.0;
+    comp = 1'b1;
+    #(first + 1500.3 - $realtime);
+    comp = 1'b0;
+    expected = edges_between(first, first + 1500.3);
+    #200.0;
+    check_result(why, expected, 1500.3);
+    report("glitch_in_blanking", why);
+
+    // Saturation of the narrow counter
+    why = "";
+    conversion(why, 2000.0, 333.3, 40.0 * PERIOD + 4.4, expected);
+    if (expected <= (1 << NARROW_WIDTH)) add_fault(why, "interval too short to saturate");
+    report("saturation", why);
+
+    // Hold until the next rst
+    why = "";
+    conversion(why, 2000.0, 250.9, 987.6, expected);
+    held = count;
+    repeat (5) begin
+      #133.3 comp = 1'b1;
+      #71.9 comp = 1'b0;
+    end
+    #1000.0;
+    if (count !== held) add_fault(why, $sformatf("count moved from %0d to %0d", held, count));
+    if (done !== 1'b1 || sel !== 1'b1) add_fault(why, "done or sel dropped");
+    @(posedge clk);
+    #5.2;
+    rst = 1'b1;
+    #1.0;
+    check_cleared(why, "after the next rst");
+    #500.0;
+    rst = 1'b0;
+    report("hold_until_reset", why);
+
+    // Unknown outputs after reset
+    why = "";
+    #500.0;
+    if (unknown_samples != 0)
+      add_fault(why, $sformatf("%0d samples with unknown outputs, first at %t",
+                               unknown_samples, first_unknown));
+    report("no_unknown_after_reset", why);
+
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0) $fatal(1, "%0d sequencer cases failed", failed);
+    $finish;
+  end
+
+  // Watchdog
+  initial begin
+    #1ms;
+    $display("FAIL watchdog: simulation did not finish");
+    $fatal(1, "watchdog");
+  end
+
+endmodule
