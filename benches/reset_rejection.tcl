@@ -14,5 +14,5 @@ conversion::guard {
 
     set drop [measure::drop [dict get $nominal pd_reset] [dict get $lowered pd_reset] 0.1]
     measure::figure drop_mv [expr {$drop * 1e3}]
-    measure::figure shift_pct [expr {abs([dict get $lowered interval] / [dict get $nominal interval] - 1) * 100}]
+    measure::figure shift_pct [conversion::shift_pct [dict get $nominal interval] [dict get $lowered interval]]
 }

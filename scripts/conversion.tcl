@@ -61,6 +61,20 @@ proc conversion::read {path vdd} {
         interval [expr {$second - $first}] pd_reset [measure::at $time $pd $reset_fall] code $code
 }
 
+# Count against the crossing-time interval, in clock periods, as a magnitude
+proc conversion::count_error {code interval} {
+    variable clock_period
+    expr {abs($code - $interval / $clock_period)}
+}
+
+# Interval shift of the lowered reset against the nominal one, in percent
+proc conversion::shift_pct {nominal lowered} {
+    if {$nominal <= 0 || $lowered <= 0} {
+        error "intervals must be positive: $nominal and $lowered"
+    }
+    expr {abs($lowered / $nominal - 1) * 100}
+}
+
 # Runs a post script body, so that a conversion that did not happen prints
 # its reason and no figure, while a broken input still fails.
 proc conversion::guard {script} {
