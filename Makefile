@@ -6,7 +6,7 @@ CORNER ?= tt_27c_1v80
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic test signoff conversion clean
+.PHONY: all netlists logic test conversion plot preamp-dc clean
 
 all: netlists logic
 
@@ -39,6 +39,15 @@ test: all
 
 conversion: all
 	signoff sim $(CONFIG) conversion --corner $(CORNER)
+
+# The waveform in the README comes from this run.
+plot: all
+	signoff sim $(CONFIG) conversion --corner tt_27c_1v80 --out build/plot
+	tclsh scripts/plot_conversion.tcl build/plot/spec/conversion/tt_27c_1v80/conversion.raw doc/conversion.png
+
+# Pair headroom around both trip points, outside CI
+preamp-dc: all
+	signoff sim $(CONFIG) preamp_dc --corner tt_27c_1v80,ss_0c_1v62,ff_70c_1v98 --out build/preamp_dc
 
 clean:
 	rm -rf build

@@ -1,0 +1,143 @@
+Design review
+=============
+
+The channel plan was reviewed before any design work by reviewers who had
+only the specification and the plan. Their findings DR-1 to DR-10 and the
+cases C-1 to C-4 of a second reading of the plan are kept here with the fix
+as built and the test or run that covers each one. Runs are named by the
+command that made them. "CI run" means ``signoff run signoff/nestic.toml``,
+whole, as ``.ci/run`` starts it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - DR-1
+     - The lowered reset level never reached the reset gate, because ``rst``
+       came through a buffer on the logic supply, so the rejection run
+       tested nothing.
+     - high
+     - The reset gate is driven by a kit buffer (``sky130_fd_sc_hd__buf_2``)
+       on its own supply ``vrow``. The rejection run lowers only ``vrow``,
+       by 150 mV, and prints the drop of ``pd`` at the fall of ``rst``
+       (``drop_mv``). The bench gives no figure when the drop is under
+       100 mV.
+     - ``reset_rejection`` at every corner and both currents in the CI run
+       prints ``drop_mv`` (about 128 mV). Tcl tests ``drop-1`` (two equal
+       levels fail), ``drop-3`` and ``drop-4`` in ``tests/measure.test``.
+   * - DR-2
+     - At ss_0c_1v62 the reset level with 10 nA flowing fell below
+       ``vref1`` in the rejection run, so the sequencer never armed. A trip
+       inside the arming window was lost.
+     - high
+     - The reset switch is nfet_01v8 0.42/4, which resets ``pd`` to 0.88 V
+       at ss_0c_1v62 with 10 nA (rule 0.80 V). The sequencer arms on two
+       synchronised high samples of ``comp`` taken while ``rst`` is high,
+       and a trip before arming sets ``early``. Every bench gives no figure
+       when ``early`` is set or a crossing is missing.
+     - ``reset_rejection`` at ss_0c_1v62 prints ``pd_reset_nominal_v``,
+       ``pd_reset_lowered_v`` and ``first_trip_lowered_ns`` (0.751 V and
+       1056 ns at 10 nA). Icarus cases "trip one clock after rst falls" and
+       "trip before arming" in ``tests/cases/sequencer_tb.sv``.
+   * - DR-3
+     - The 1 nA transients ended before the second trip at ff_70c_1v98, and
+       a failed measure kept an old value.
+     - high
+     - Every transient runs to ``2 us + 1.1 * 60 fF * 1.3 V / iph`` (about
+       88 us at 1 nA). Crossings are read from the raw file by the Tcl
+       extractor, which fails on a missing crossing, and no figure is given
+       without both trips and ``done``.
+     - ``reset_rejection`` and ``linearity`` at ff_70c_1v98, 1 nA, show both
+       trips and ``done`` (interval 22.36 us). Tcl tests ``crossings-6``,
+       ``crossings-7`` and ``missing-1``.
+   * - DR-4
+     - With the pair's n-well on the tail, the reference switch coupled the
+       tail step onto ``pd`` through the gate-to-well capacitance.
+     - high
+     - The pair's n-well is tied to vdd.
+     - ``kickback`` at every corner in the CI run prints ``switch_mv``.
+   * - DR-5
+     - The pair's channel charge alone was estimated above the kickback
+       limit on a 32 fF node.
+     - high
+     - ``pd_cap`` (MIM 3.4 x 3.4 um, about 25 fF) brings the node to about
+       60 fF, and the pair keeps L = 0.35 um. The measured step is well
+       under the 8 mV budget, so no compensating capacitor is fitted.
+     - ``kickback`` at every corner in the CI run (``switch_mv`` 0.2 to
+       0.5 mV on the first cut).
+   * - DR-6
+     - The pair fell into triode at the 0.2 V trip when the mirror diode
+       sat near 0.8 V.
+     - high
+     - nfet_01v8_lvt mirror with short L in moderate inversion, pair n-well
+       on vdd, checked against ``V_diode <= 0.2 V + Vsg - Vdsat - 50 mV``.
+     - ``make preamp-dc`` runs ``preamp_dc`` at the three corners and prints
+       each pair device's Vsd and Vdsat and the output swing.
+   * - DR-7
+     - The noise budget did not close with a 1 uA tail.
+     - high
+     - See the note on the tail current below this table.
+     - ``noise`` at both references and every corner in the CI run prints
+       the integrated figure and the densities at 1, 10 and 100 MHz, with
+       the source on ``pd`` and the differential cross-check.
+   * - DR-8
+     - One line fitted before the first trip mixed the two kickback steps.
+     - medium
+     - Each step is the jump between a line fitted just before its event
+       and one fitted after it settles, both taken at the event. The two
+       windows between the trip and the switch never overlap.
+     - Tcl tests ``step-1`` (+3 mV then -8 mV), ``step-2`` (the other signs)
+       and ``step-3`` (smooth bend reads 0 mV).
+   * - DR-9
+     - The bias mirror could power up at zero current, and no row showed
+       start-up.
+     - medium
+     - The cascode gate comes from an uncascoded device on the input gate.
+     - ``startup`` at every corner in the CI run prints ``settle_us``, and
+       the same deck starts once from the zero state set by ``.nodeset``
+       (``settle_nodeset_us``).
+   * - DR-10
+     - The spread budget did not reach the 0.5% goal.
+     - low
+     - Longer interval (2.4 us) and a 1 mV line for the offset change.
+     - ``mismatch`` at every corner in the CI run prints each sample's trip
+       offsets and delays beside ``interval_ns`` and
+       ``single_interval_ns``.
+   * - C-1
+     - Signed figures held only by an upper limit let large negative errors
+       pass (a count stopped early, a -5% reset shift, a downward kick).
+     - high
+     - ``count_error_lsb``, ``shift_pct``, ``trip_mv`` and ``switch_mv`` are
+       magnitudes. The signed kicks are printed beside them.
+     - Tcl tests ``count-error-2`` and ``count-error-3`` (a count above and
+       far below), ``shift-1`` to ``shift-3`` and ``step-1``, ``step-2``.
+   * - C-2
+     - Only the leaves were to be drawn, so coupling between leaf routes
+       onto ``pd`` (``comp`` falls 1.8 V, 0.35 fF gives 10.5 mV) was never
+       extracted.
+     - high
+     - Not built yet. The layout must assemble and route the analog
+       channel, extract it with coupling capacitance and run the extracted
+       rows on that netlist.
+     - On ``signoff/pending`` (``layout_channel``).
+   * - C-3
+     - A compensating capacitor from ``sel_b`` adds to the kick at the
+       reference switch, since ``sel_b`` falls as ``pd`` is pulled down.
+     - medium
+     - No compensating capacitor is fitted, because the measured step is
+       far under budget. Should one be needed, it is taken from a buffered
+       ``sel``, which rises at the switch.
+     - ``kickback`` in the CI run.
+   * - C-4
+     - A model that adds the switch kick to a linearly integrated node
+       keeps a charge that the real pair returns before the second trip,
+       which costs up to the whole 2% agreement limit.
+     - medium
+     - Not built yet. The model must carry the pair's input charge as a
+       function of ``pd - vsel``, taken from the preamp.
+     - On ``signoff/pending`` (``model``).
