@@ -30,7 +30,7 @@ foreach ref 600 200
   let vdsat_ref = abs(@m.xdut.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1e3
   let margin_pd = vsd_pd - vdsat_pd
   let v_diode = v(xdut.dn)*1e3
-  let tail_ua = abs(i(v.xdut.vtail))*1e6
+  let tail_ua = abs(@m.xdut.xm1.msky130_fd_pr__pfet_01v8[id])*1e6
   echo vsd_pd_{$ref}_mv = $&vsd_pd
   echo vdsat_pd_{$ref}_mv = $&vdsat_pd
   echo vsd_ref_{$ref}_mv = $&vsd_ref

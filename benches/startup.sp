@@ -1,5 +1,6 @@
 * Power-up of the bias and comparator, preamp tail current settling
-.include $ROOT/spice/comparator.spice
+* Design tail current: 1 uA through the 1/3 bias leg and the 19:2 tail finger ratio gives
+* 3.17 uA, and the tail's lower Vsd leaves 3.07 to 3.33 uA over the corners.
 .param ramp=10u start=0
 .option method=gear
 
@@ -22,7 +23,12 @@ cpd inp 0 30f
 xcap inp 0 pd_cap
 
 * DEVICE UNDER TEST AND ITS LOAD
-xdut vdd 0 inp inn comp vbp comparator
+* The preamp is fed through a 0 V source, so its supply current is the tail
+* current. The leaves are placed as in the comparator subcircuit.
+vprobe vdd vdd_preamp 0
+xpreamp vdd_preamp 0 inp inn pre vbp preamp
+cpre pre 0 2f
+xgain vdd 0 pre comp vbp gain_stage
 xload comp 0 0 vdd vdd comp_buf sky130_fd_sc_hd__buf_1
 
 * Zero-current guess for the second run
@@ -30,17 +36,19 @@ xload comp 0 0 vdd vdd comp_buf sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1
-save i(v.xdut.x1.vtail) v(vdd)
+save i(vprobe) v(vdd)
+set tail = 3.2u
+set band = 0.32u
 
 * Ramp from 0 V
 tran 10n 30u
-let error = abs(abs(i(v.xdut.x1.vtail)) - 1.4u)
-meas tran last_out when error=0.14u cross=last
+let error = abs(abs(i(vprobe)) - $tail)
+meas tran last_out when error=$band cross=last
 let final = error[length(error)-1]
-let tail_final = abs(i(v.xdut.x1.vtail))
+let tail_final = abs(i(vprobe))
 let tail_end = tail_final[length(tail_final)-1]*1e6
 echo tail_end_ua = $&tail_end
-if final < 0.14u
+if final < $band
   let settle = last_out*1e6
   echo settle_us = $&settle
 end
@@ -54,16 +62,16 @@ reset
 tran 10n 30u
 let supply_start = v(vdd)[0]
 echo nodeset_supply_start_v = $&supply_start
-let error_nodeset = abs(abs(i(v.xdut.x1.vtail)) - 1.4u)
-let tail_start = abs(i(v.xdut.x1.vtail)[0])*1e6
+let error_nodeset = abs(abs(i(vprobe)) - $tail)
+let tail_start = abs(i(vprobe)[0])*1e6
 echo nodeset_tail_start_ua = $&tail_start
 let worst = vecmax(error_nodeset)
 let final = error_nodeset[length(error_nodeset)-1]
-if worst < 0.14u
+if worst < $band
   echo settle_nodeset_us = 0
 else
-  meas tran last_out_nodeset when error_nodeset=0.14u cross=last
-  if final < 0.14u
+  meas tran last_out_nodeset when error_nodeset=$band cross=last
+  if final < $band
     let settle = last_out_nodeset*1e6
     echo settle_nodeset_us = $&settle
   end

@@ -27,7 +27,7 @@ C {devices/lab_pin.sym} -280 -330 0 0 {name=l_M1_D sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} -320 -300 0 1 {name=l_M1_G sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -280 -270 0 0 {name=l_M1_S sig_type=std_logic lab=vbp_filt}
 C {devices/lab_pin.sym} -280 -300 0 0 {name=l_M1_B sig_type=std_logic lab=vss}
-T {filter resistor, about 0.5 MOhm: gate on vdd, so it conducts at every corner (vbp is 0.47 to 0.96 V)} -210 -340 0 0 0.2 0.2 {}
+T {filter resistor, about 0.5 MOhm, gate on vdd so it conducts at every corner} -210 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 -100 0 0 {name=M2
 W=4
 L=4
@@ -46,11 +46,11 @@ C {devices/lab_pin.sym} -280 -70 0 0 {name=l_M2_D sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -320 -100 0 1 {name=l_M2_G sig_type=std_logic lab=vbp_filt}
 C {devices/lab_pin.sym} -280 -130 0 0 {name=l_M2_S sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -280 -100 0 0 {name=l_M2_B sig_type=std_logic lab=vdd}
-T {filter capacitor, about 0.14 pF of gate area; corner near 2 MHz keeps gain-stage steps off the preamp tail} -210 -140 0 0 0.2 0.2 {}
+T {filter capacitor, about 0.14 pF of gate. Keeps gain-stage steps off the preamp tail} -210 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -300 0 0 {name=M3
 W=6
 L=2
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -65,9 +65,9 @@ C {devices/lab_pin.sym} 120 -270 0 0 {name=l_M3_D sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 80 -300 0 1 {name=l_M3_G sig_type=std_logic lab=vbp_filt}
 C {devices/lab_pin.sym} 120 -330 0 0 {name=l_M3_S sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 120 -300 0 0 {name=l_M3_B sig_type=std_logic lab=vdd}
-T {load 1 uA: same 6/2 as the bias diode} 190 -340 0 0 0.2 0.2 {}
+T {load 0.33 uA, same 6/2 in two fingers as the bias diode} 190 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -50 0 0 {name=M4
-W=4
+W=1.4
 L=0.25
 nf=1
 mult=1
@@ -84,7 +84,7 @@ C {devices/lab_pin.sym} 120 -80 0 0 {name=l_M4_D sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 80 -50 0 1 {name=l_M4_G sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 120 -20 0 0 {name=l_M4_S sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 120 -50 0 0 {name=l_M4_B sig_type=std_logic lab=vss}
-T {common source: (W/L) 16 against the mirror 20 rather than 28.6 from the current ratio, since it runs at Vds 0.9 V against 0.5 V; L 0.25 for gain. Trip offset -2.5, -5.1, +4.4 mV (tt, ss, ff at 0.6 V)} 190 -90 0 0 0.2 0.2 {}
+T {common source: W 1.4 sets the trip at the mirror voltage (offset under 5 mV at 0.6 V). L 0.25 for gain} 190 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -300 0 0 {name=M5
 W=1.26
 L=0.15
@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} 520 -270 0 0 {name=l_M5_D sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 480 -300 0 1 {name=l_M5_G sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 520 -330 0 0 {name=l_M5_S sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 520 -300 0 0 {name=l_M5_B sig_type=std_logic lab=vdd}
-T {inverter: pfet 3x the nfet so its threshold sits near vdd/2} 590 -340 0 0 0.2 0.2 {}
+T {inverter pfet 3x the nfet, threshold near vdd/2} 590 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -50 0 0 {name=M6
 W=0.42
 L=0.15
@@ -122,7 +122,7 @@ C {devices/lab_pin.sym} 520 -80 0 0 {name=l_M6_D sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 480 -50 0 1 {name=l_M6_G sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 520 -20 0 0 {name=l_M6_S sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 520 -50 0 0 {name=l_M6_B sig_type=std_logic lab=vss}
-T {inverter nfet, minimum size; load is a buf_1 input, about 2 fF} 590 -90 0 0 0.2 0.2 {}
+T {inverter nfet, minimum size} 590 -90 0 0 0.2 0.2 {}
 C {devices/capa.sym} 800 -200 0 0 {name=C1
 m=1
 value=2f
