@@ -4,6 +4,13 @@ source [file join [file dirname [info script]] measure.tcl]
 namespace eval conversion {
     variable clock_period 20e-9
     variable blanking 80e-9
+
+    # Fit windows of the kickback steps, in seconds
+    variable guard 2e-9
+    variable before 20e-9
+    variable settle 10e-9
+    variable after 20e-9
+    variable switch_settle 30e-9
 }
 
 # Times and levels of one conversion in a channel testbench raw file. It fails
@@ -73,6 +80,38 @@ proc conversion::shift_pct {nominal lowered} {
         error "intervals must be positive: $nominal and $lowered"
     }
     expr {abs($lowered / $nominal - 1) * 100}
+}
+
+# Offset and delay of one trip: pd at the comp edge less the reference, and
+# the comp edge less the time pd crossed the reference after search. The
+# reference level is read 100 ns ahead of the edge, so a trip that comes
+# before pd reaches the reference gives a positive offset and a negative delay.
+proc conversion::trip_point {time pd selected edge search} {
+    set level [measure::at $time $selected [expr {$edge - 100e-9}]]
+    foreach crossing [measure::crossings $time $pd $level fall] {
+        if {$crossing > $search} {
+            return [list [expr {[measure::at $time $pd $edge] - $level}] [expr {$edge - $crossing}]]
+        }
+    }
+    error "no figure: pd never crossed the reference at [format %.3f $level] V after [format %.3e $search] s"
+}
+
+# Steps of pd at the first trip and at the reference switch, in volts. The
+# trip's after-window and the switch's before-window are cut short so that
+# neither reaches the other event, since the switch comes 40 to 60 ns after
+# the trip.
+proc conversion::kicks {time pd trip switch} {
+    variable guard
+    variable before
+    variable settle
+    variable after
+    variable switch_settle
+    if {$switch <= $trip} {
+        error "no figure: sel rose before the first trip"
+    }
+    set between [expr {$switch - $guard - $trip - $settle}]
+    list [measure::step $time $pd $trip $guard $before $settle [expr {min($after, $between)}]] \
+         [measure::step $time $pd $switch $guard [expr {min($before, $between)}] $switch_settle $after]
 }
 
 # Runs a post script body, so that a conversion that did not happen prints

@@ -126,4 +126,61 @@ test shift-4 {an interval that is not positive fails} -body {
     conversion::shift_pct 0.0 100.0
 } -returnCodes error -match glob -result {intervals must be positive*}
 
+# TRIP POINTS
+# pd falls from 1 V at 0.2 mV/ns, so it crosses 0.6 V at 2000 ns and 0.2 V
+# at 4000 ns. The reference steps from 0.6 V to 0.2 V at 2100 ns.
+lassign [rawgen::sample 0 5000e-9 1e-9 {1.0 - 0.2e6 * $t}] rampTime ramp
+set reference [lmap t $rampTime {expr {$t < 2100e-9 ? 0.6 : 0.2}}]
+
+test trip-point-1 {a late trip gives a negative offset and a positive delay} -body {
+    lassign [conversion::trip_point $rampTime $ramp $reference 2050e-9 0] offset delay
+    format "%.2f %.2f" [expr {$offset * 1e3}] [expr {$delay * 1e9}]
+} -result {-10.00 50.00}
+
+test trip-point-2 {an early trip gives a positive offset and a negative delay} -body {
+    lassign [conversion::trip_point $rampTime $ramp $reference 1950e-9 0] offset delay
+    format "%.2f %.2f" [expr {$offset * 1e3}] [expr {$delay * 1e9}]
+} -result {10.00 -50.00}
+
+test trip-point-3 {the second trip is taken against the second reference} -body {
+    lassign [conversion::trip_point $rampTime $ramp $reference 4030e-9 2200e-9] offset delay
+    format "%.2f %.2f" [expr {$offset * 1e3}] [expr {$delay * 1e9}]
+} -result {-6.00 30.00}
+
+test trip-point-4 {no crossing after the search start gives no figure} -body {
+    conversion::trip_point $rampTime $ramp $reference 4030e-9 4500e-9
+} -returnCodes error -match glob -result {no figure: pd never crossed*}
+
+# KICKBACK STEPS
+# 10 nA on 60 fF with steps that settle in about 1 ns, at the trip (1000 ns)
+# and at the switch, 46 ns later as in the channel.
+proc kicked {first second} {
+    set slope [expr {-10e-9 / 60e-15}]
+    rawgen::sample 0 1300e-9 0.1e-9 [string map [list SLOPE $slope FIRST $first SECOND $second] {
+        1.0 + SLOPE * $t
+        + ($t > 1000e-9 ? FIRST * (1.0 - exp(-($t - 1000e-9) / 1e-9)) : 0.0)
+        + ($t > 1046e-9 ? SECOND * (1.0 - exp(-($t - 1046e-9) / 1e-9)) : 0.0)
+    }]
+}
+
+test kicks-1 {+3 mV at the trip and -8 mV at the switch read apart} -body {
+    lassign [kicked 3e-3 -8e-3] time pd
+    lmap step [conversion::kicks $time $pd 1000e-9 1046e-9] {format %.2f [expr {$step * 1e3}]}
+} -result {3.00 -8.00}
+
+test kicks-2 {the other signs read apart as well} -body {
+    lassign [kicked -3e-3 8e-3] time pd
+    lmap step [conversion::kicks $time $pd 1000e-9 1046e-9] {format %.2f [expr {$step * 1e3}]}
+} -result {-3.00 8.00}
+
+test kicks-3 {no steps read zero} -body {
+    lassign [kicked 0 0] time pd
+    lmap step [conversion::kicks $time $pd 1000e-9 1046e-9] {format %.2f [expr {abs($step) * 1e3}]}
+} -result {0.00 0.00}
+
+test kicks-4 {a switch before the trip gives no figure} -body {
+    lassign [kicked 0 0] time pd
+    conversion::kicks $time $pd 1046e-9 1000e-9
+} -returnCodes error -match glob -result {no figure: sel rose before*}
+
 cleanupTests
