@@ -1,6 +1,6 @@
 * NESTIC channel testbench environment
 
-.param iph=10n rowdrop=0 cnode=60f
+.param iph=10n rowdrop=0 cnode=70f
 .param tstop={2u + 1.1*cnode*1.3/iph}
 
 * SUPPLIES

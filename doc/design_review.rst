@@ -48,8 +48,9 @@ whole, as ``.ci/run`` starts it.
      - The 1 nA transients ended before the second trip at ff_70c_1v98, and
        a failed measure kept an old value.
      - high
-     - Every transient runs to ``2 us + 1.1 * 60 fF * 1.3 V / iph`` (about
-       88 us at 1 nA). Crossings are read from the raw file by the Tcl
+     - Every transient runs to ``2 us + 1.1 * 70 fF * 1.3 V / iph`` (about
+       102 us at 1 nA), since the pair's gate brings the node to about
+       70 fF. Crossings are read from the raw file by the Tcl
        extractor, which fails on a missing crossing, and no figure is given
        without both trips and ``done``.
      - ``reset_rejection`` and ``linearity`` at ff_70c_1v98, 1 nA, show both
@@ -65,8 +66,9 @@ whole, as ``.ci/run`` starts it.
      - The pair's channel charge alone was estimated above the kickback
        limit on a 32 fF node.
      - high
-     - ``pd_cap`` (MIM 3.4 x 3.4 um, about 25 fF) brings the node to about
-       60 fF, and the pair keeps L = 0.35 um. The measured step is well
+     - ``pd_cap`` (MIM 3.4 x 3.4 um, about 25 fF) and the pair's gate bring
+       the node to about 70 fF. The pair is L = 0.5 um, which the noise row
+       needed for headroom. The measured step is well
        under the 8 mV budget, so no compensating capacitor is fitted.
      - ``kickback`` at every corner in the CI run (``switch_mv`` 0.2 to
        0.5 mV on the first cut).

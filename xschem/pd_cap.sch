@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {MIM 3.4 x 3.4 um (about 25 fF) brings the photodiode node to about
-60 fF, which keeps the kickback steps under 8 mV and the dark-current
-interval (about 240 ms) inside the 24-bit counter's 335 ms.
+T {MIM 3.4 x 3.4 um (about 25 fF). With the pair's gate the photodiode
+node is about 70 fF, which keeps the kickback steps under 8 mV and the
+dark-current interval (about 280 ms) inside the 24-bit counter's 335 ms.
 Top plate (c0) on pd.} 60 -80 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -260 -160 0 0 {name=p1 lab=pd}
 C {devices/iopin.sym} -260 -130 0 0 {name=p2 lab=vss}
