@@ -143,3 +143,54 @@ whole, as ``.ci/run`` starts it.
      - Not built yet. The model must carry the pair's input charge as a
        function of ``pd - vsel``, taken from the preamp.
      - On ``signoff/pending`` (``model``).
+
+Review of the comparator budget change
+--------------------------------------
+
+The noise row forced a change of the plan's budgets: the preamp tail went
+from 1.4 uA to 3.2 uA, the pair to 16/0.5, the gain stage load and the vbp
+leg from 1.0 uA to 0.33 uA each, and the bias cascodes to nfet_01v8_lvt. A
+reviewer who had only the specification, the plan and the change worked
+cases through it, with copies of the project's decks at corners outside the
+three locked ones. The reviewer found the power sum (4.93 uA from branch
+currents), the bias operating points, the conversion timing, the counter
+range and the kickback sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 7 26 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R-1
+     - ``startup`` at ff_70c_1v98 reads 10.06 us. The bench's 0.5 pF across
+       the bias source adds 99 nA during the 10 us ramp, so the tail runs at
+       3.55 to 3.62 uA against the 3.52 uA edge of its band until the ramp
+       ends. Every ff variant gives 10.00 to 10.06 us.
+     - high
+     - None yet. A lower mirror ratio would pass start-up but costs the
+       noise row at ff, which has 0.7% of margin. The row is on the pending
+       list with this analysis.
+     - ``startup`` at every corner in the CI run.
+   * - R-2
+     - Noise exceeds 0.6 mV at 70 C and 1.62 V: 0.628 mV at ff and 0.2 V,
+       0.606 mV at tt, 0.607 mV at ss. The pair's threshold falls with the
+       supply, because its n-well is on vdd, and its headroom margin at
+       0.2 V drops to 50 mV at ff_70c_1v62.
+     - high
+     - None yet. The case is kept as the project's own row
+       ``noise_hot_low_supply`` (ff_70c_1v98 at 1.62 V) and is on the
+       pending list.
+     - ``noise_hot_low_supply`` in the CI run.
+   * - R-3
+     - At the kit's fs process corner the pd-side pair device leaves
+       saturation at 0.2 V (Vsd - Vdsat of -16 mV at 70 C and 1.98 V), the
+       preamp swing falls to 71 mV and the trip offset moves by 16 mV
+       between the trips.
+     - medium
+     - None yet. The skewed corners are part of the cross-corner runs,
+       which are on the pending list.
+     - On ``signoff/pending`` (``cross_corner_runs``).
