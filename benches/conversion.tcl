@@ -1,7 +1,7 @@
 source scripts/conversion.tcl
 
 conversion::guard {
-    set run [conversion::read [file join $env(SIGNOFF_DIR) conversion.raw] $env(SIGNOFF_VDD)]
+    set run [conversion::load conversion.raw]
     set interval [dict get $run interval]
     set code [dict get $run code]
 

@@ -1,12 +1,11 @@
 source scripts/conversion.tcl
 
 conversion::guard {
-    set vdd $env(SIGNOFF_VDD)
-    set run [conversion::read [file join $env(SIGNOFF_DIR) kickback.raw] $vdd]
+    set run [conversion::load kickback.raw]
     set data [dict get $run data]
-    set time [raw::vector $data time]
+    set time [dict get $run time]
     set trip [dict get $run first]
-    set switch [measure::crossing $time [raw::vector $data v(sel)] [expr {$vdd / 2}] rise 1]
+    set switch [measure::crossing $time [raw::vector $data v(sel)] [expr {$env(SIGNOFF_VDD) / 2}] rise 1]
     lassign [conversion::kicks $time [raw::vector $data v(pd)] $trip $switch] trip_step switch_step
 
     measure::figure trip_mv [expr {abs($trip_step) * 1e3}]

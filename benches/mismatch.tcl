@@ -1,9 +1,9 @@
 source scripts/conversion.tcl
 
 conversion::guard {
-    set run [conversion::read [file join $env(SIGNOFF_DIR) mismatch.raw] $env(SIGNOFF_VDD)]
+    set run [conversion::load mismatch.raw]
     set data [dict get $run data]
-    set time [raw::vector $data time]
+    set time [dict get $run time]
     set pd [raw::vector $data v(pd)]
     set selected [raw::vector $data v(xchannel.vsel)]
 

@@ -1,11 +1,9 @@
 source scripts/conversion.tcl
 
 conversion::guard {
-    set vdd $env(SIGNOFF_VDD)
-    set run [conversion::read [file join $env(SIGNOFF_DIR) power.raw] $vdd]
-    set data [dict get $run data]
-    set time [raw::vector $data time]
-    set current [raw::vector $data i(vdd)]
+    set run [conversion::load power.raw]
+    set time [dict get $run time]
+    set current [raw::vector [dict get $run data] i(vdd)]
     set start [dict get $run reset_fall]
     set stop [dict get $run second]
 
@@ -31,6 +29,6 @@ conversion::guard {
 
     # ngspice gives the current into the source, so a drawn current is negative.
     set average [expr {-$charge / ($stop - $start)}]
-    measure::figure analog_uw [expr {$average * $vdd * 1e6}]
+    measure::figure analog_uw [expr {$average * $env(SIGNOFF_VDD) * 1e6}]
     measure::figure analog_ua [expr {$average * 1e6}]
 }

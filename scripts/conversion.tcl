@@ -64,8 +64,14 @@ proc conversion::read {path vdd} {
     }
     set code [expr {round([measure::at $time [raw::vector $data code] $end])}]
 
-    dict create data $data reset_fall $reset_fall first $first second $second \
+    dict create data $data time $time reset_fall $reset_fall first $first second $second \
         interval [expr {$second - $first}] pd_reset [measure::at $time $pd $reset_fall] code $code
+}
+
+# One conversion of the run in $SIGNOFF_DIR, at the corner's supply
+proc conversion::load {name} {
+    global env
+    read [file join $env(SIGNOFF_DIR) $name] $env(SIGNOFF_VDD)
 }
 
 # Count against the crossing-time interval, in clock periods, as a magnitude
