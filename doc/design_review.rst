@@ -6,7 +6,7 @@ only the specification and the plan. Their findings DR-1 to DR-10 and the
 cases C-1 to C-4 of a second reading of the plan are kept here with the fix
 as built and the test or run that covers each one. Runs are named by the
 command that made them. "CI run" means ``signoff run signoff/nestic.toml``,
-whole, as ``.ci/run`` starts it.
+whole, as ``.ci/run`` started it on a clean clone on 2026-12-20.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +28,7 @@ whole, as ``.ci/run`` starts it.
        (``drop_mv``). The bench gives no figure when the drop is under
        100 mV.
      - ``reset_rejection`` at every corner and both currents in the CI run
-       prints ``drop_mv`` (about 128 mV). Tcl tests ``drop-1`` (two equal
+       prints ``drop_mv`` (128 to 129 mV). Tcl tests ``drop-1`` (two equal
        levels fail), ``drop-3`` and ``drop-4`` in ``tests/measure.test``.
    * - DR-2
      - At ss_0c_1v62 the reset level with 10 nA flowing fell below
@@ -41,8 +41,8 @@ whole, as ``.ci/run`` starts it.
        and a trip before arming sets ``early``. Every bench gives no figure
        when ``early`` is set or a crossing is missing.
      - ``reset_rejection`` at ss_0c_1v62 prints ``pd_reset_nominal_v``,
-       ``pd_reset_lowered_v`` and ``first_trip_lowered_ns`` (0.751 V and
-       1056 ns at 10 nA). Icarus cases "trip one clock after rst falls" and
+       ``pd_reset_lowered_v``, ``first_trip_lowered_ns`` and ``early_lowered``
+       (0.881 V, 0.753 V, 1195 ns and 0 at 10 nA in the CI run). Icarus cases "trip one clock after rst falls" and
        "trip before arming" in ``tests/cases/sequencer_tb.sv``.
    * - DR-3
      - The 1 nA transients ended before the second trip at ff_70c_1v98, and
@@ -54,7 +54,7 @@ whole, as ``.ci/run`` starts it.
        extractor, which fails on a missing crossing, and no figure is given
        without both trips and ``done``.
      - ``reset_rejection`` and ``linearity`` at ff_70c_1v98, 1 nA, show both
-       trips and ``done`` (interval 22.36 us). Tcl tests ``crossings-6``,
+       trips and ``done`` (interval 26.03 us in the CI run). Tcl tests ``crossings-6``,
        ``crossings-7`` and ``missing-1``.
    * - DR-4
      - With the pair's n-well on the tail, the reference switch coupled the
@@ -70,8 +70,8 @@ whole, as ``.ci/run`` starts it.
        the node to about 70 fF. The pair is L = 0.5 um, which the noise row
        needed for headroom. The measured step is well
        under the 8 mV budget, so no compensating capacitor is fitted.
-     - ``kickback`` at every corner in the CI run (``switch_mv`` 0.2 to
-       0.5 mV on the first cut).
+     - ``kickback`` at every corner in the CI run (``switch_mv`` 0.24 to
+       0.48 mV).
    * - DR-6
      - The pair fell into triode at the 0.2 V trip when the mirror diode
        sat near 0.8 V.
@@ -83,7 +83,9 @@ whole, as ``.ci/run`` starts it.
    * - DR-7
      - The noise budget did not close with a 1 uA tail.
      - high
-     - See the note on the tail current below this table.
+     - The tail is 3.2 uA, not the planned 1.4 uA, which read 0.76 to
+       0.91 mV. See the review of the budget change below. The CI run reads
+       0.50 to 0.60 mV at the three corners.
      - ``noise`` at both references and every corner in the CI run prints
        the integrated figure and the densities at 1, 10 and 100 MHz, with
        the source on ``pd`` and the differential cross-check.

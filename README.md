@@ -33,7 +33,30 @@ to 0.2 V, `comp` falls again at the second trip and `done` holds the count.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic, in the CI run of 2026-12-20 (`.ci/run`
+on a clean clone, whose `signoff run signoff/nestic.toml` ended SIGNOFF OPEN).
+No leaf is drawn yet, so no figure comes from an extracted layout, and the
+model does not exist yet. The noise figures are estimates from `.noise`, since
+ngspice has no periodic noise analysis.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Conversion at typical, count against interval | 1 LSB | 0.012 LSB | tt_27c_1v80 | met |
+| Conversion at every corner | 1 LSB | 0.34 LSB | ss_0c_1v62 | met |
+| Spread at 10 nA, sigma over mean, 30 samples | 1.5% | 0.14% | ff_70c_1v98 | met (stretch goal 0.5% met) |
+| Spread of the single-reference interval, for comparison | none | 5.1% | ss_0c_1v62 | measured |
+| Reset rejection, 1 nA and 10 nA | 1% | 0.0014% | tt_27c_1v80, 10 nA | met |
+| Kickback at the first trip | 10 mV | 0.006 mV | ss_0c_1v62 | met |
+| Kickback at the reference switch | 10 mV | 0.48 mV | ff_70c_1v98 | met |
+| Linearity, 1 nA to 10 nA | 3% | 0.08% | ff_70c_1v98 | met |
+| Comparator noise, 10 kHz to 100 MHz, at 0.6 V and 0.2 V | 0.6 mV | 0.596 mV | ff_70c_1v98, 0.2 V | met |
+| Power, analog supply with the bias current | 10 uW | 8.99 uW | tt_27c_1v80 | met |
+| Start-up of the preamp tail current | 10 us | 10.06 us | ff_70c_1v98 | missed, pending |
+| Noise at ff, 70 C and 1.62 V (our own row) | 0.6 mV | 0.628 mV | ff_70c_1v98 at 1.62 V, 0.2 V | missed, pending |
+| Model agreement, dynamic range, logic bench, reset test, flow | | | | not built, pending |
+
+Every open item and its reason is in `signoff/pending`. The run's whole table
+is written to `build/signoff/nestic/spec/table.md`.
 
 ## Blocks
 
