@@ -62,7 +62,7 @@ proc conversion::read {path vdd} {
     if {!$done} {
         error "no figure: done never rose"
     }
-    set code [expr {round([measure::at $time [raw::vector $data code] $end])}]
+    set code [expr {round([measure::at $time [raw::vector $data v(code)] $end])}]
 
     dict create data $data time $time reset_fall $reset_fall first $first second $second \
         interval [expr {$second - $first}] pd_reset [measure::at $time $pd $reset_fall] code $code

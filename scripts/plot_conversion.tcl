@@ -6,7 +6,7 @@ if {$png_path eq ""} {
     exit 1
 }
 set data [raw::read $raw_path]
-set columns {time v(pd) v(xchannel.vsel) v(comp) v(sel) v(done) code}
+set columns {time v(pd) v(xchannel.vsel) v(comp) v(sel) v(done) v(code)}
 set vectors [lmap name $columns {raw::vector $data $name}]
 
 # One point in ten keeps the file small. Every point near an edge is kept so

@@ -41,7 +41,7 @@ proc channel_raw {name falls args} {
         lappend sel 0.0
     }
     rawgen::write [file join $::folder $name.raw] \
-        {time v(rst) v(comp) v(pd) v(done) v(early) code v(xchannel.vsel) v(sel)} \
+        {time v(rst) v(comp) v(pd) v(done) v(early) v(code) v(xchannel.vsel) v(sel)} \
         [list $times $reset $comp $pd $done $early $code $selected $sel]
 }
 
