@@ -5,11 +5,11 @@ NESTIC kickback onto the photodiode node at 10 nA
 .include benches/channel_bench.spice
 
 * A fine step keeps the line fits around each event well sampled.
-.save v(pd) v(rst) v(comp) v(sel) v(done) v(early) v(xchannel.vsel) v(code)
+.save v(pd) v(rst) v(comp) v(sel) v(done) v(early) v(stuck) v(xchannel.vsel) v(code)
 .tran 0.05n {tstop} 0 0.5n
 
 .control
 run
-write kickback.raw v(pd) v(rst) v(comp) v(sel) v(done) v(early) v(xchannel.vsel) v(code)
+write kickback.raw v(pd) v(rst) v(comp) v(sel) v(done) v(early) v(stuck) v(xchannel.vsel) v(code)
 .endc
 .end

@@ -4,7 +4,7 @@ NESTIC linearity, interval times photocurrent from 1 nA to 10 nA
 .include spice/logic.spice
 .include benches/channel_bench.spice
 
-.save v(pd) v(rst) v(comp) v(sel) v(done) v(early) v(xchannel.vsel) v(code)
+.save v(pd) v(rst) v(comp) v(sel) v(done) v(early) v(stuck) v(xchannel.vsel) v(code)
 .tran 0.2n {tstop} 0 2n
 
 .control
@@ -12,7 +12,7 @@ foreach current 1n 2n 5n 10n
 alterparam iph=$current
 reset
 run
-write linearity_{$current}A.raw v(pd) v(rst) v(comp) v(sel) v(done) v(early) v(xchannel.vsel) v(code)
+write linearity_{$current}A.raw v(pd) v(rst) v(comp) v(sel) v(done) v(early) v(stuck) v(xchannel.vsel) v(code)
 end
 .endc
 .end

@@ -4,15 +4,15 @@ NESTIC reset rejection, interval with the row supply lowered
 .include spice/logic.spice
 .include benches/channel_bench.spice
 
-.save v(pd) v(rst) v(comp) v(sel) v(done) v(early) v(xchannel.vsel) v(code)
+.save v(pd) v(rst) v(comp) v(sel) v(done) v(early) v(stuck) v(xchannel.vsel) v(code)
 .tran 0.2n {tstop} 0 2n
 
 .control
 run
-write nominal.raw v(pd) v(rst) v(comp) v(sel) v(done) v(early) v(xchannel.vsel) v(code)
+write nominal.raw v(pd) v(rst) v(comp) v(sel) v(done) v(early) v(stuck) v(xchannel.vsel) v(code)
 alterparam rowdrop=0.15
 reset
 run
-write lowered.raw v(pd) v(rst) v(comp) v(sel) v(done) v(early) v(xchannel.vsel) v(code)
+write lowered.raw v(pd) v(rst) v(comp) v(sel) v(done) v(early) v(stuck) v(xchannel.vsel) v(code)
 .endc
 .end

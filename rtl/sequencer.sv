@@ -8,24 +8,33 @@ module sequencer #(
   output logic             sel,
   output logic             done,
   output logic             early,
+  output logic             stuck,
   output logic [WIDTH-1:0] count
 );
 
   localparam int BLANK_CLOCKS = 4;
   localparam int SYNC_STAGES  = 2;
 
+  // The comparator is back high within 2 ns of sel at every corner, since
+  // pd starts 0.4 V above the new reference. Eight clocks after blanking
+  // (240 ns from sel) leave a wide margin for a slower comparator and still
+  // flag a dead one long before the shortest interval at 10 nA.
+  localparam int RECOVERY_CLOCKS = 8;
+
   typedef enum logic [2:0] {
     ARMING,
     BLANKING,
+    RECOVERING,
     COUNTING,
     FINISHED,
-    EARLY_TRIP
+    EARLY_TRIP,
+    STUCK
   } state_t;
 
   state_t     state, next;
   logic       comp_sync, rst_sync;
   logic [1:0] history;  // last two synchronised comp samples
-  logic [2:0] blank_count;
+  logic [3:0] dwell;    // clocks spent in the present state
   logic       armed;
 
   // SYNCHRONISERS
@@ -57,7 +66,8 @@ module sequencer #(
   // NEXT STATE
   // Blanking covers the comp samples taken in the four clocks after sel
   // rises. Those samples reach comp_sync two clocks later, so the state
-  // machine waits for six.
+  // machine waits for six. A low comp_sync after blanking is not a trip
+  // until comp has been seen high again.
   always_comb begin
     next = state;
     case (state)
@@ -65,7 +75,10 @@ module sequencer #(
         if (!comp_sync && armed) next = BLANKING;
         else if (!comp_sync)     next = EARLY_TRIP;
       BLANKING:
-        if (blank_count == 3'(BLANK_CLOCKS + SYNC_STAGES - 1)) next = COUNTING;
+        if (dwell == 4'(BLANK_CLOCKS + SYNC_STAGES - 1)) next = RECOVERING;
+      RECOVERING:
+        if (comp_sync)                              next = COUNTING;
+        else if (dwell == 4'(RECOVERY_CLOCKS - 1)) next = STUCK;
       COUNTING:
         if (!comp_sync) next = FINISHED;
       default:
@@ -76,24 +89,28 @@ module sequencer #(
   // STATE AND OUTPUTS
   always_ff @(posedge clk or posedge rst_sync)
     if (rst_sync) begin
-      state       <= ARMING;
-      blank_count <= '0;
-      sel         <= 1'b0;
-      done        <= 1'b0;
-      early       <= 1'b0;
+      state <= ARMING;
+      dwell <= '0;
+      sel   <= 1'b0;
+      done  <= 1'b0;
+      early <= 1'b0;
+      stuck <= 1'b0;
     end else begin
-      state       <= next;
-      blank_count <= (state == BLANKING) ? blank_count + 1'b1 : '0;
-      sel         <= next == BLANKING || next == COUNTING || next == FINISHED;
-      done        <= next == FINISHED;
-      early       <= next == EARLY_TRIP;
+      state <= next;
+      dwell <= (next == state && (state == BLANKING || state == RECOVERING)) ? dwell + 1'b1 : '0;
+      sel   <= next != ARMING && next != EARLY_TRIP;
+      done  <= next == FINISHED;
+      early <= next == EARLY_TRIP;
+      stuck <= next == STUCK;
     end
 
   // INTERVAL COUNTER
+  // The count stops when stuck is set and holds the clocks from the first
+  // trip to the flag (BLANK_CLOCKS + SYNC_STAGES + RECOVERY_CLOCKS).
   counter #(.WIDTH(WIDTH)) interval_counter (
     .clk    (clk),
     .clear  (rst_sync),
-    .enable (state == BLANKING || state == COUNTING),
+    .enable (state == BLANKING || state == RECOVERING || state == COUNTING),
     .count  (count)
   );
 

@@ -1,7 +1,7 @@
 // Sequencer with one input and one output vector for d_cosim.
 module sequencer_cosim (
   input  logic [2:0]  in,   // {comp, rst, clk}
-  output logic [26:0] out   // {early, done, sel, count[23:0]}
+  output logic [27:0] out   // {stuck, early, done, sel, count[23:0]}
 );
 
   sequencer #(.WIDTH(24)) core (
@@ -11,6 +11,7 @@ module sequencer_cosim (
     .sel   (out[24]),
     .done  (out[25]),
     .early (out[26]),
+    .stuck (out[27]),
     .count (out[23:0])
   );
 

@@ -11,6 +11,10 @@ namespace eval conversion {
     variable settle 10e-9
     variable after 20e-9
     variable switch_settle 30e-9
+    variable excursion_window 30e-9
+
+    # Least drop of pd at rst fall for a reset rejection figure, in volts
+    variable least_drop 0.1
 }
 
 # Times and levels of one conversion in a channel testbench raw file. It fails
@@ -29,6 +33,18 @@ proc conversion::read {path vdd} {
         error "no figure: rst is $reset_high V during reset"
     }
     set reset_fall [measure::crossing $time $reset [expr {$reset_high / 2}] fall 1]
+
+    # SEQUENCER FLAGS
+    # Both hold until the next rst, so the last sample tells.
+    set end [lindex $time end]
+    set early [expr {[measure::at $time [raw::vector $data v(early)] $end] > 0.5}]
+    set stuck [expr {[measure::at $time [raw::vector $data v(stuck)] $end] > 0.5}]
+    if {$early} {
+        error "no figure: early is set"
+    }
+    if {$stuck} {
+        error "no figure: stuck is set, comp did not return high after the reference switch"
+    }
 
     # TRIPS
     set falls {}
@@ -52,20 +68,16 @@ proc conversion::read {path vdd} {
         error "no figure: comp fell only once after rst"
     }
 
-    # SEQUENCER OUTPUTS
-    set end [lindex $time end]
+    # RESULT
     set done [expr {[measure::at $time [raw::vector $data v(done)] $end] > 0.5}]
-    set early [expr {[measure::at $time [raw::vector $data v(early)] $end] > 0.5}]
-    if {$early} {
-        error "no figure: early is set"
-    }
     if {!$done} {
         error "no figure: done never rose"
     }
     set code [expr {round([measure::at $time [raw::vector $data v(code)] $end])}]
 
     dict create data $data time $time reset_fall $reset_fall first $first second $second \
-        interval [expr {$second - $first}] pd_reset [measure::at $time $pd $reset_fall] code $code
+        interval [expr {$second - $first}] pd_reset [measure::at $time $pd $reset_fall] \
+        code $code early $early stuck $stuck
 }
 
 # One conversion of the run in $SIGNOFF_DIR, at the corner's supply
@@ -82,10 +94,44 @@ proc conversion::count_error {code interval} {
 
 # Interval shift of the lowered reset against the nominal one, in percent
 proc conversion::shift_pct {nominal lowered} {
+    measure::Numbers [list $nominal $lowered]
     if {$nominal <= 0 || $lowered <= 0} {
         error "intervals must be positive: $nominal and $lowered"
     }
     expr {abs($lowered / $nominal - 1) * 100}
+}
+
+# Drop of pd at the fall of rst and the interval shift, from the nominal run
+# and the one with the row supply lowered. A drop under 100 mV tests nothing,
+# so it gives no figure.
+proc conversion::rejection {nominal lowered} {
+    variable least_drop
+    foreach run [list $nominal $lowered] {
+        foreach key {pd_reset interval} {
+            if {![dict exists $run $key]} {
+                error "run has no $key"
+            }
+        }
+    }
+    set high [dict get $nominal pd_reset]
+    set low [dict get $lowered pd_reset]
+    measure::Numbers [list $high $low]
+    if {$high - $low < $least_drop} {
+        error [format "no figure: pd at rst fall is %.1f mV lower in the lowered run, at least %.0f mV is needed" \
+                   [expr {($high - $low) * 1e3}] [expr {$least_drop * 1e3}]]
+    }
+    dict create drop [expr {$high - $low}] \
+        shift_pct [shift_pct [dict get $nominal interval] [dict get $lowered interval]]
+}
+
+# Average power drawn from a supply over [start, stop], in watts. ngspice
+# gives the current into the source, so a drawn current is negative.
+proc conversion::average_power {time current start stop vdd} {
+    measure::Numbers [list $vdd]
+    if {$vdd <= 0} {
+        error "supply must be positive, not $vdd"
+    }
+    expr {-[measure::average $time $current $start $stop] * $vdd}
 }
 
 # Offset and delay of one trip: pd at the comp edge less the reference, and
@@ -118,6 +164,29 @@ proc conversion::kicks {time pd trip switch} {
     set between [expr {$switch - $guard - $trip - $settle}]
     list [measure::step $time $pd $trip $guard $before $settle [expr {min($after, $between)}]] \
          [measure::step $time $pd $switch $guard [expr {min($before, $between)}] $switch_settle $after]
+}
+
+# Shape of pd around the reference switch against the line fitted before it:
+# the signed peak departure within 30 ns, in volts, and the slope after the
+# switch less the slope before, in percent of the slope before.
+proc conversion::switch_shape {time pd trip switch} {
+    variable guard
+    variable before
+    variable settle
+    variable after
+    variable switch_settle
+    variable excursion_window
+    if {$switch <= $trip} {
+        error "no figure: sel rose before the first trip"
+    }
+    set window [expr {min($before, $switch - $guard - $trip - $settle)}]
+    set peak [measure::excursion $time $pd $switch $guard $window $excursion_window]
+    lassign [measure::slopes $time $pd $switch $guard $window $switch_settle $after] early late
+    # A change of under 1 uV across the fit window is taken as no slope.
+    if {abs($early) * $window < 1e-6} {
+        error "pd is flat before the switch, so a slope change has no scale"
+    }
+    list $peak [expr {($late - $early) / $early * 100}]
 }
 
 # Runs a post script body, so that a conversion that did not happen prints

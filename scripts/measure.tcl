@@ -101,9 +101,11 @@ proc measure::at {time values t} {
     expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}
 }
 
-# Least-squares line over [start, stop], evaluated at t. Times are taken
-# relative to t to keep the sums well conditioned.
-proc measure::Line {time values start stop t} {
+# Least-squares line over [start, stop], as its value at t and its slope.
+# Times are taken relative to t to keep the sums well conditioned.
+proc measure::fit {time values start stop t} {
+    Record $time $values
+    Numbers [list $start $stop $t]
     set first [lindex $time 0]
     set last [lindex $time end]
     if {$start < $first || $stop > $last} {
@@ -123,6 +125,7 @@ proc measure::Line {time values start stop t} {
     if {$count < 3} {
         error "window \[$start, $stop\] holds $count points, at least 3 are needed"
     }
+    Numbers $ys
     set meanX [expr {[tcl::mathop::+ {*}$xs] / $count}]
     set meanY [expr {[tcl::mathop::+ {*}$ys] / $count}]
     set sxx 0.0
@@ -134,9 +137,16 @@ proc measure::Line {time values start stop t} {
     if {$sxx == 0} {
         error "window \[$start, $stop\] has no spread in time"
     }
-    expr {$meanY - $sxy / $sxx * $meanX}
+    set slope [expr {$sxy / $sxx}]
+    list [expr {$meanY - $slope * $meanX}] $slope
 }
 
+proc measure::Line {time values start stop t} {
+    lindex [fit $time $values $start $stop $t] 0
+}
+
+# Jump between a line fitted before an event and one fitted after it has
+# settled, both taken at the event.
 proc measure::step {time values t_event guard before settle after} {
     Record $time $values
     Numbers [list $t_event $guard $before $settle $after]
@@ -145,6 +155,82 @@ proc measure::step {time values t_event guard before settle after} {
     set late [Line $time $values [expr {$t_event + $settle}] \
                   [expr {$t_event + $settle + $after}] $t_event]
     expr {$late - $early}
+}
+
+# Slopes of the line fitted before an event and of the one fitted after it
+# has settled.
+proc measure::slopes {time values t_event guard before settle after} {
+    Numbers [list $t_event $guard $before $settle $after]
+    set early [lindex [fit $time $values [expr {$t_event - $guard - $before}] \
+                           [expr {$t_event - $guard}] $t_event] 1]
+    set late [lindex [fit $time $values [expr {$t_event + $settle}] \
+                          [expr {$t_event + $settle + $after}] $t_event] 1]
+    list $early $late
+}
+
+# Largest departure, with its sign, of the samples in (t_event, t_event +
+# window] from the line fitted before the event. Of two equal departures of
+# opposite sign the first is kept.
+proc measure::excursion {time values t_event guard before window} {
+    Numbers [list $t_event $guard $before $window]
+    if {$window <= 0} {
+        error "excursion window must be positive, not $window"
+    }
+    lassign [fit $time $values [expr {$t_event - $guard - $before}] \
+                 [expr {$t_event - $guard}] $t_event] level slope
+    set stop [expr {$t_event + $window}]
+    if {$stop > [lindex $time end]} {
+        error "excursion window ends at $stop, after the record ends at [lindex $time end]"
+    }
+    set peak {}
+    foreach t $time value $values {
+        if {$t <= $t_event} {
+            continue
+        }
+        if {$t > $stop} {
+            break
+        }
+        set departure [expr {$value - $level - $slope * ($t - $t_event)}]
+        if {$peak eq {} || abs($departure) > abs($peak)} {
+            set peak $departure
+        }
+    }
+    if {$peak eq {}} {
+        error "no sample in the excursion window ($t_event, $stop\]"
+    }
+    return $peak
+}
+
+# Trapezoidal average over [start, stop], with both ends interpolated.
+proc measure::average {time values start stop} {
+    Record $time $values
+    Numbers [list $start $stop]
+    if {$stop <= $start} {
+        error "average window \[$start, $stop\] is empty or reversed"
+    }
+    if {$start < [lindex $time 0] || $stop > [lindex $time end]} {
+        error "average window \[$start, $stop\] lies outside the record \[[lindex $time 0], [lindex $time end]\]"
+    }
+    set area 0.0
+    set previousTime $start
+    set previousValue [at $time $values $start]
+    foreach t $time value $values {
+        if {$t <= $start} {
+            continue
+        }
+        if {$t >= $stop} {
+            set t $stop
+            set value [at $time $values $stop]
+        }
+        Numbers [list $value]
+        set area [expr {$area + 0.5 * ($value + $previousValue) * ($t - $previousTime)}]
+        set previousTime $t
+        set previousValue $value
+        if {$t >= $stop} {
+            break
+        }
+    }
+    expr {$area / ($stop - $start)}
 }
 
 # LEVELS

@@ -3,46 +3,12 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts conversion.tcl]
-source [file join $root tests cases rawgen.tcl]
+source [file join $root tests cases channel.tcl]
 
 set folder [makeDirectory conversion_cases]
 
-# One synthetic conversion on a 1 ns grid: rst falls at 2.0005 us, comp
-# falls at the listed times and rises 60 ns later, done and early are
-# 0 V or 1 V, and the code steps to its final value with done.
 proc channel_raw {name falls args} {
-    set options [dict merge {-code 120 -done 1 -early 0 -glitch {}} $args]
-    set times {}
-    foreach column {reset comp pd done early code selected sel} {
-        set $column {}
-    }
-    set last [lindex $falls end]
-    for {set step 0} {$step <= 6000} {incr step} {
-        set t [expr {$step * 1e-9}]
-        lappend times $t
-        lappend reset [expr {$t < 2e-6 ? 1.8 : ($t >= 2.001e-6 ? 0.0 : 1.8 * (2.001e-6 - $t) / 1e-9)}]
-        set level 1.8
-        foreach fall [concat $falls [dict get $options -glitch]] {
-            set width [expr {$fall in [dict get $options -glitch] ? 5e-9 : 60e-9}]
-            if {$fall eq $last && $fall ni [dict get $options -glitch]} {
-                set width 1
-            }
-            if {$t >= $fall && $t < $fall + $width} {
-                set level 0.0
-            }
-        }
-        lappend comp $level
-        lappend pd [expr {$t < 2e-6 ? 1.0 : 1.0 - ($t - 2e-6) * 10e-9 / 60e-15}]
-        set finished [expr {$t > $last + 50e-9}]
-        lappend done [expr {$finished ? [dict get $options -done] : 0}]
-        lappend early [dict get $options -early]
-        lappend code [expr {$finished ? [dict get $options -code] : 0}]
-        lappend selected 0.6
-        lappend sel 0.0
-    }
-    rawgen::write [file join $::folder $name.raw] \
-        {time v(rst) v(comp) v(pd) v(done) v(early) v(code) v(xchannel.vsel) v(sel)} \
-        [list $times $reset $comp $pd $done $early $code $selected $sel]
+    channel::write [file join $::folder $name.raw] $falls {*}$args
 }
 
 # Each fall lands between grid points, so its crossing is 0.5 ns after the
@@ -81,10 +47,17 @@ test trips-1 {a trip before rst falls is not taken as the first one} -body {
     format %.4f [expr {[dict get $run first] * 1e6}]
 } -result 3.0005
 
-test trips-2 {a glitch inside the blanking is not the second trip} -body {
-    set run [conversion::read [channel_raw glitch [list $first $second] -glitch 3.0404e-6] 1.8]
+# The first low pulse ends 60 ns after the trip, and the glitch falls 10 ns
+# later, still inside the 80 ns of blanking.
+test trips-2 {a glitch after comp is high again, inside the blanking, is not the second trip} -body {
+    set run [conversion::read [channel_raw glitch [list $first $second] -glitch 3.0704e-6] 1.8]
     format %.3f [expr {[dict get $run interval] * 1e9}]
 } -result 2400.000
+
+test trips-3 {a fall 90 ns after the first trip is past the blanking and is read as the second} -body {
+    set run [conversion::read [channel_raw late_glitch [list $first $second] -glitch 3.0904e-6] 1.8]
+    format %.3f [expr {[dict get $run interval] * 1e9}]
+} -result 90.000
 
 # NO CONVERSION
 test missing-1 {one crossing where two are needed gives no figure} -body {
@@ -98,6 +71,27 @@ test missing-2 {no done gives no figure} -body {
 test missing-3 {early set gives no figure} -body {
     conversion::read [channel_raw early [list $first $second] -early 1] 1.8
 } -returnCodes error -match glob -result {no figure: early*}
+
+test missing-4 {stuck set gives no figure, even with two falls and done} -body {
+    conversion::read [channel_raw stuck [list $first $second] -stuck 1] 1.8
+} -returnCodes error -match glob -result {no figure: stuck*}
+
+test missing-5 {stuck set after a single fall gives no figure for stuck} -body {
+    conversion::read [channel_raw stuck_single [list $first] -stuck 1 -done 0] 1.8
+} -returnCodes error -match glob -result {no figure: stuck*}
+
+test flags-1 {early and stuck are read from the raw file} -body {
+    set run [conversion::read [channel_raw flags [list $first $second]] 1.8]
+    list [dict get $run early] [dict get $run stuck]
+} -result {0 0}
+
+test flags-2 {a run without a stuck vector fails, and not as a missing conversion} -body {
+    conversion::read [channel_raw no_stuck [list $first $second] -omit v(stuck)] 1.8
+} -returnCodes error -match glob -result {no vector "v(stuck)"*}
+
+test flags-3 {a run without an early vector fails, and not as a missing conversion} -body {
+    conversion::read [channel_raw no_early [list $first $second] -omit v(early)] 1.8
+} -returnCodes error -match glob -result {no vector "v(early)"*}
 
 test broken-1 {a truncated raw file fails, and not as a missing conversion} -body {
     set path [channel_raw truncated [list $first $second]]
@@ -125,6 +119,87 @@ test shift-3 {a shorter lowered interval of 5% is not hidden by its sign} -body 
 test shift-4 {an interval that is not positive fails} -body {
     conversion::shift_pct 0.0 100.0
 } -returnCodes error -match glob -result {intervals must be positive*}
+
+# RESET REJECTION
+# Runs reduced to the two entries that the rejection reads
+proc levels {pd_reset interval} {
+    dict create pd_reset $pd_reset interval $interval
+}
+
+proc rejection {nominal lowered} {
+    set result [conversion::rejection $nominal $lowered]
+    format "%.1f %.3f" [expr {[dict get $result drop] * 1e3}] [dict get $result shift_pct]
+}
+
+test rejection-1 {120 mV lower and a 1% longer interval} -body {
+    rejection [levels 1.00 2400e-9] [levels 0.88 2424e-9]
+} -result {120.0 1.000}
+
+test rejection-2 {the two runs exchanged are refused} -body {
+    rejection [levels 0.88 2424e-9] [levels 1.00 2400e-9]
+} -returnCodes error -match glob -result {no figure: pd at rst fall is -120.0 mV lower*}
+
+test rejection-3 {the nominal run against itself is refused} -body {
+    set nominal [levels 1.00 2400e-9]
+    rejection $nominal $nominal
+} -returnCodes error -match glob -result {no figure: pd at rst fall is 0.0 mV lower*}
+
+test rejection-4 {the intervals exchanged alone change the shift} -body {
+    rejection [levels 1.00 2424e-9] [levels 0.88 2400e-9]
+} -result {120.0 0.990}
+
+test rejection-5 {a 5% shorter lowered interval reads 5%} -body {
+    rejection [levels 1.00 2400e-9] [levels 0.85 2280e-9]
+} -result {150.0 5.000}
+
+test rejection-6 {a drop of 80 mV is refused} -body {
+    rejection [levels 1.00 2400e-9] [levels 0.92 2424e-9]
+} -returnCodes error -match glob -result {no figure: pd at rst fall is 80.0 mV lower*}
+
+test rejection-7 {a run without its interval fails, and not as a missing conversion} -body {
+    rejection [levels 1.00 2400e-9] [dict create pd_reset 0.88]
+} -returnCodes error -result {run has no interval}
+
+test rejection-8 {a garbled level fails} -body {
+    rejection [levels 1.00 2400e-9] [levels 0.88V 2424e-9]
+} -returnCodes error -match glob -result {not a finite number*}
+
+test rejection-9 {a garbled interval fails} -body {
+    rejection [levels 1.00 2400e-9] [levels 0.88 {}]
+} -returnCodes error -match glob -result {not a finite number*}
+
+# AVERAGE POWER
+set supplyTime {0 0.4e-6 0.45e-6 1.3e-6 2.0e-6 2.9e-6 3.0e-6}
+
+test power-1 {5 uA drawn at 1.8 V is 9 uW} -body {
+    set current [lmap t $supplyTime {expr {-5e-6}}]
+    format %.3f [expr {[conversion::average_power $supplyTime $current 0.3e-6 2.7e-6 1.8] * 1e6}]
+} -result 9.000
+
+test power-2 {a current into the supply gives a negative power} -body {
+    set current [lmap t $supplyTime {expr {5e-6}}]
+    format %.3f [expr {[conversion::average_power $supplyTime $current 0.3e-6 2.7e-6 1.8] * 1e6}]
+} -result -9.000
+
+test power-3 {a current ramp averages to its middle} -body {
+    set current [lmap t $supplyTime {expr {-2e-6 - 1.0 * $t}}]
+    list [format %.3f [expr {[conversion::average_power $supplyTime $current 1e-6 2e-6 1.8] * 1e6}]] \
+         [format %.3f [expr {[conversion::average_power $supplyTime $current 0.1e-6 0.3e-6 1.8] * 1e6}]]
+} -result {6.300 3.960}
+
+test power-4 {a reversed window is refused} -body {
+    set current [lmap t $supplyTime {expr {-5e-6}}]
+    conversion::average_power $supplyTime $current 2.7e-6 0.3e-6 1.8
+} -returnCodes error -match glob -result {*empty or reversed*}
+
+test power-5 {a supply that is not positive is refused} -body {
+    set current [lmap t $supplyTime {expr {-5e-6}}]
+    conversion::average_power $supplyTime $current 0.3e-6 2.7e-6 0
+} -returnCodes error -match glob -result {supply must be positive*}
+
+test power-6 {a garbled current fails} -body {
+    conversion::average_power $supplyTime {-5e-6 -5e-6 -5e-6 -5u -5e-6 -5e-6 -5e-6} 0.3e-6 2.7e-6 1.8
+} -returnCodes error -match glob -result {*not a finite number*}
 
 # TRIP POINTS
 # pd falls from 1 V at 0.2 mV/ns, so it crosses 0.6 V at 2000 ns and 0.2 V
@@ -177,6 +252,65 @@ test kicks-3 {no steps read zero} -body {
     lassign [kicked 0 0] time pd
     lmap step [conversion::kicks $time $pd 1000e-9 1046e-9] {format %.2f [expr {abs($step) * 1e3}]}
 } -result {0.00 0.00}
+
+# SWITCH SHAPE
+# The kicked ramp of the steps above, whose slope after the switch is the
+# given factor of the slope before it.
+proc bent {trip switch factor} {
+    set slope [expr {-10e-9 / 60e-15}]
+    rawgen::sample 0 1300e-9 0.1e-9 [string map [list SLOPE $slope FIRST $trip SECOND $switch FACTOR $factor] {
+        1.0 + SLOPE * $t
+        + ($t > 1000e-9 ? FIRST * (1.0 - exp(-($t - 1000e-9) / 1e-9)) : 0.0)
+        + ($t > 1046e-9 ? SECOND * (1.0 - exp(-($t - 1046e-9) / 1e-9)) : 0.0)
+        + ($t > 1046e-9 ? (FACTOR - 1.0) * SLOPE * ($t - 1046e-9) : 0.0)
+    }]
+}
+
+# Peak in mV and slope change in percent, each within 0.005
+proc shape {time pd} {
+    lassign [conversion::switch_shape $time $pd 1000e-9 1046e-9] peak change
+    list [expr {$peak * 1e3}] $change
+}
+
+proc near {expected actual} {
+    foreach want $expected got $actual {
+        if {![string is double -strict $got] || abs($got - $want) > 0.005} {
+            return 0
+        }
+    }
+    expr {[llength $expected] == [llength $actual]}
+}
+customMatch near near
+
+test shape-1 {a -8 mV step peaks at -8 mV and keeps the slope} -body {
+    shape {*}[bent 0 -8e-3 1.0]
+} -match near -result {-8.00 0.00}
+
+test shape-2 {a slope falling to 0.8 of itself reads -20% and +1 mV after 30 ns} -body {
+    shape {*}[bent 0 0 0.8]
+} -match near -result {1.00 -20.00}
+
+test shape-3 {a slope rising to 1.25 of itself reads +25% and -1.25 mV after 30 ns} -body {
+    shape {*}[bent 0 0 1.25]
+} -match near -result {-1.25 25.00}
+
+test shape-4 {a clean ramp reads zero} -body {
+    shape {*}[bent 0 0 1.0]
+} -match near -result {0.00 0.00}
+
+test shape-5 {a +3 mV step at the trip is not taken for the switch} -body {
+    shape {*}[bent 3e-3 0 1.0]
+} -match near -result {0.00 0.00}
+
+test shape-6 {a switch before the trip gives no figure} -body {
+    lassign [bent 0 0 1.0] time pd
+    conversion::switch_shape $time $pd 1046e-9 1000e-9
+} -returnCodes error -match glob -result {no figure: sel rose before*}
+
+test shape-7 {a flat pd before the switch has no slope to compare} -body {
+    lassign [rawgen::sample 0 1300e-9 0.1e-9 {0.6}] time pd
+    conversion::switch_shape $time $pd 1000e-9 1046e-9
+} -returnCodes error -match glob -result {pd is flat*}
 
 test kicks-4 {a switch before the trip gives no figure} -body {
     lassign [kicked 0 0] time pd

@@ -147,6 +147,126 @@ test step-6 {window with too few points} -body {
     measure::step {0 10e-9 100e-9 110e-9 200e-9} {0 0 0 1 1} 100e-9 2e-9 20e-9 10e-9 20e-9
 } -returnCodes error -match glob -result {*at least 3*}
 
+# LINE FIT
+test fit-1 {value and slope of a line} -body {
+    measure::fit $rampTime $ramp 10e-9 90e-9 50e-9
+} -match near -result {0.9 18e6 1e-6}
+
+test fit-2 {garbled value in the window} -body {
+    measure::fit {0 1e-9 2e-9 3e-9} {0.0 0.1 x 0.3} 0 3e-9 0
+} -returnCodes error -match glob -result {*not a finite number*}
+
+# SLOPES
+# Pixel slope that changes to a given factor of itself at 160 ns, with no
+# step.
+proc bent {factor} {
+    set expression [string map [list SLOPE $::slope FACTOR $factor] {
+        1.2 + SLOPE * $t + ($t > 160e-9 ? (FACTOR - 1.0) * SLOPE * ($t - 160e-9) : 0.0)
+    }]
+    rawgen::sample 0 250e-9 0.1e-9 $expression
+}
+
+test slopes-1 {slope falls to 0.8 of itself} -body {
+    lassign [bent 0.8] time values
+    lmap fitted [measure::slopes $time $values 160e-9 2e-9 20e-9 30e-9 20e-9] {expr {$fitted / $::slope}}
+} -match near -result {1.0 0.8 1e-9}
+
+test slopes-2 {a step with no bend keeps the slope} -body {
+    lassign [kickback 0 -8e-3] time values
+    lmap fitted [measure::slopes $time $values 160e-9 2e-9 20e-9 30e-9 20e-9] {expr {$fitted / $::slope}}
+} -match near -result {1.0 1.0 1e-6}
+
+# EXCURSION
+# Narrow pulses of pd 5 ns and 15 ns after an event at 160 ns, and one
+# 40 ns after it, outside a 30 ns window.
+proc pulses {first second outside} {
+    set expression [string map [list SLOPE $::slope FIRST $first SECOND $second OUTSIDE $outside] {
+        1.2 + SLOPE * $t
+        + FIRST * exp(-((($t - 165e-9) / 1e-9) ** 2))
+        + SECOND * exp(-((($t - 175e-9) / 1e-9) ** 2))
+        + OUTSIDE * exp(-((($t - 200e-9) / 1e-9) ** 2))
+    }]
+    rawgen::sample 0 250e-9 0.1e-9 $expression
+}
+
+test excursion-1 {-5 mV then +7 mV gives +7 mV} -body {
+    lassign [pulses -5e-3 7e-3 0] time values
+    measure::excursion $time $values 160e-9 2e-9 20e-9 30e-9
+} -match near -result {7e-3 1e-9}
+
+test excursion-2 {+7 mV then -5 mV gives +7 mV} -body {
+    lassign [pulses 7e-3 -5e-3 0] time values
+    measure::excursion $time $values 160e-9 2e-9 20e-9 30e-9
+} -match near -result {7e-3 1e-9}
+
+test excursion-3 {+5 mV then -7 mV gives -7 mV} -body {
+    lassign [pulses 5e-3 -7e-3 0] time values
+    measure::excursion $time $values 160e-9 2e-9 20e-9 30e-9
+} -match near -result {-7e-3 1e-9}
+
+test excursion-4 {-7 mV then +5 mV gives -7 mV} -body {
+    lassign [pulses -7e-3 5e-3 0] time values
+    measure::excursion $time $values 160e-9 2e-9 20e-9 30e-9
+} -match near -result {-7e-3 1e-9}
+
+test excursion-5 {a pulse 40 ns after the event is outside the window} -body {
+    lassign [pulses 2e-3 0 -9e-3] time values
+    measure::excursion $time $values 160e-9 2e-9 20e-9 30e-9
+} -match near -result {2e-3 1e-9}
+
+test excursion-6 {a clean ramp departs by nothing} -body {
+    lassign [pulses 0 0 0] time values
+    measure::excursion $time $values 160e-9 2e-9 20e-9 30e-9
+} -match near -result {0.0 1e-12}
+
+test excursion-7 {window past the record} -body {
+    lassign [pulses 0 0 0] time values
+    measure::excursion $time $values 230e-9 2e-9 20e-9 30e-9
+} -returnCodes error -match glob -result {*after the record ends*}
+
+test excursion-8 {empty window} -body {
+    lassign [pulses 0 0 0] time values
+    measure::excursion $time $values 160e-9 2e-9 20e-9 0
+} -returnCodes error -match glob -result {*must be positive*}
+
+# AVERAGE
+# Samples at uneven times, so that an average of samples differs from the
+# average over time.
+set unevenTime {0 0.1e-6 0.15e-6 0.5e-6 0.9e-6 1.0e-6}
+
+test average-1 {constant} -body {
+    measure::average $unevenTime {-5e-6 -5e-6 -5e-6 -5e-6 -5e-6 -5e-6} 0.05e-6 0.95e-6
+} -match near -result {-5e-6 1e-18}
+
+test average-2 {ramp over a window whose ends fall between samples} -body {
+    set values [lmap t $unevenTime {expr {-2e-6 - 4.0 * $t}}]
+    measure::average $unevenTime $values 0.05e-6 0.95e-6
+} -match near -result {-4e-6 1e-18}
+
+# A -8 uA pulse 250 ns long with 1 ns edges on -2 uA.
+set pulseTime {0 1.0e-6 1.001e-6 1.25e-6 1.251e-6 2e-6}
+set pulse {-2e-6 -2e-6 -10e-6 -10e-6 -2e-6 -2e-6}
+
+test average-3 {a pulse over a quarter of the window} -body {
+    measure::average $pulseTime $pulse 0.75e-6 1.75e-6
+} -match near -result {-4e-6 1e-18}
+
+test average-4 {the same pulse over an eighth of the record} -body {
+    measure::average $pulseTime $pulse 0 2e-6
+} -match near -result {-3e-6 1e-18}
+
+test average-5 {reversed window} -body {
+    measure::average $unevenTime {1 1 1 1 1 1} 0.9e-6 0.1e-6
+} -returnCodes error -match glob -result {*empty or reversed*}
+
+test average-6 {window outside the record} -body {
+    measure::average $unevenTime {1 1 1 1 1 1} 0.5e-6 1.5e-6
+} -returnCodes error -match glob -result {*outside the record*}
+
+test average-7 {garbled value} -body {
+    measure::average $unevenTime {1 1 1 x 1 1} 0.1e-6 0.9e-6
+} -returnCodes error -match glob -result {*not a finite number*}
+
 # LEVELS
 test drop-1 {equal reset levels} -body {
     measure::drop 0.9 0.9 0.1

@@ -3,17 +3,22 @@
 
 module sequencer_tb;
 
-  localparam realtime PERIOD      = 20.0;
-  localparam realtime FIRST_EDGE  = 10.0;
+  localparam realtime PERIOD       = 20.0;
+  localparam realtime FIRST_EDGE   = 10.0;
   localparam int      NARROW_WIDTH = 4;
+
+  // Clocks from the rise of sel to the rise of stuck: four of blanking, two
+  // of synchroniser latency and eight in which comp must be seen high again.
+  // The count holds the same number.
+  localparam int      STUCK_CLOCKS = 14;
 
   logic clk  = 1'b0;
   logic rst  = 1'b0;
   logic comp = 1'b1;
 
-  logic                   sel, done, early;
+  logic                   sel, done, early, stuck;
   logic [23:0]            count;
-  logic                   narrow_sel, narrow_done, narrow_early;
+  logic                   narrow_sel, narrow_done, narrow_early, narrow_stuck;
   logic [NARROW_WIDTH-1:0] narrow_count;
 
   int passed = 0;
@@ -29,6 +34,7 @@ module sequencer_tb;
     .sel   (sel),
     .done  (done),
     .early (early),
+    .stuck (stuck),
     .count (count)
   );
 
@@ -39,6 +45,7 @@ module sequencer_tb;
     .sel   (narrow_sel),
     .done  (narrow_done),
     .early (narrow_early),
+    .stuck (narrow_stuck),
     .count (narrow_count)
   );
 
@@ -50,11 +57,19 @@ module sequencer_tb;
   // Icarus returns 1 from $isunknown on a concatenation, so an X or Z is
   // found through the reduction XOR instead.
   always @(negedge clk)
-    if (reset_seen && (^{sel, done, early, count, narrow_sel, narrow_done,
-                         narrow_early, narrow_count}) === 1'bx) begin
+    if (reset_seen && (^{sel, done, early, stuck, count, narrow_sel, narrow_done,
+                         narrow_early, narrow_stuck, narrow_count}) === 1'bx) begin
       if (unknown_samples == 0) first_unknown = $realtime;
       unknown_samples++;
     end
+
+  // OUTPUT EDGES
+  int      done_rises = 0;
+  realtime sel_rise_time, stuck_rise_time;
+
+  always @(posedge done) done_rises++;
+  always @(posedge sel) sel_rise_time = $realtime;
+  always @(posedge stuck) stuck_rise_time = $realtime;
 
   // HELPERS
   function automatic int edges_between(realtime start, realtime stop);
@@ -82,11 +97,11 @@ module sequencer_tb;
   endtask
 
   task automatic check_cleared(inout string why, input string when);
-    if (sel !== 1'b0 || done !== 1'b0 || early !== 1'b0 || count !== '0 ||
+    if (sel !== 1'b0 || done !== 1'b0 || early !== 1'b0 || stuck !== 1'b0 || count !== '0 ||
         narrow_sel !== 1'b0 || narrow_done !== 1'b0 || narrow_early !== 1'b0 ||
-        narrow_count !== '0)
-      add_fault(why, $sformatf("outputs not cleared %s (sel %b done %b early %b count %0d)",
-                               when, sel, done, early, count));
+        narrow_stuck !== 1'b0 || narrow_count !== '0)
+      add_fault(why, $sformatf("outputs not cleared %s (sel %b done %b early %b stuck %b count %0d)",
+                               when, sel, done, early, stuck, count));
   endtask
 
   // Reset pulse that starts a little after a clock edge, with comp set
@@ -120,9 +135,38 @@ module sequencer_tb;
     comp = 1'b0;
   endtask
 
+  // Comparator that stays low after sel rises and returns high the given
+  // number of clocks and 7 ns after the rise of sel, then trips again at
+  // the given time.
+  task automatic late_trip(inout string why, input int clocks, input realtime when);
+    wait_sel(why, 200.0);
+    #(sel_rise_time + clocks * PERIOD + 7.0 - $realtime);
+    comp = 1'b1;
+    #(when - $realtime);
+    comp = 1'b0;
+  endtask
+
+  task automatic check_stuck(inout string why, input int rises);
+    realtime delay;
+
+    if (stuck !== 1'b1 || narrow_stuck !== 1'b1) add_fault(why, "stuck not set");
+    if (done_rises != rises || done !== 1'b0 || narrow_done !== 1'b0)
+      add_fault(why, "done rose");
+    if (early !== 1'b0) add_fault(why, "early set");
+    if (sel !== 1'b1) add_fault(why, "sel not high");
+    if (count !== 24'(STUCK_CLOCKS) || narrow_count !== NARROW_WIDTH'(saturate(STUCK_CLOCKS)))
+      add_fault(why, $sformatf("count %0d and narrow count %0d, expected %0d held",
+                               count, narrow_count, STUCK_CLOCKS));
+    delay = (stuck_rise_time - sel_rise_time) / PERIOD;
+    if (stuck === 1'b1 && $abs(delay - STUCK_CLOCKS) > 0.5)
+      add_fault(why, $sformatf("stuck rose %.2f clocks after sel, expected %0d",
+                               delay, STUCK_CLOCKS));
+  endtask
+
   task automatic check_result(inout string why, input int expected, input realtime interval);
     if (done !== 1'b1) add_fault(why, "done not set");
     if (early !== 1'b0) add_fault(why, "early set");
+    if (stuck !== 1'b0 || narrow_stuck !== 1'b0) add_fault(why, "stuck set");
     if (sel !== 1'b1) add_fault(why, "sel not high");
     if (count !== 24'(expected))
       add_fault(why, $sformatf("count %0d, expected %0d", count, expected));
@@ -157,6 +201,7 @@ module sequencer_tb;
     int      expected;
     realtime first;
     logic [23:0] held;
+    int      rises;
 
     $timeformat(-9, 3, " ns", 0);
     #0.5;
@@ -268,6 +313,72 @@ module sequencer_tb;
     #500.0;
     rst = 1'b0;
     report("hold_until_reset", why);
+
+    // Comparator stuck low after the reference switch
+    why = "";
+    pulse_reset(why, 2000.0, 1'b1);
+    rises = done_rises;
+    #377.7;
+    comp = 1'b0;
+    wait_sel(why, 200.0);
+    #2000.0;
+    check_stuck(why, rises);
+    comp = 1'b1;
+    #500.0;
+    comp = 1'b0;
+    #500.0;
+    check_stuck(why, rises);
+    conversion(why, 2000.0, 288.8, 1666.6, expected);
+    report("stuck_low_after_switch", why);
+
+    // Comparator back high on the last sample before the bound
+    why = "";
+    pulse_reset(why, 2000.0, 1'b1);
+    first = $realtime + 512.3;
+    #512.3;
+    comp = 1'b0;
+    late_trip(why, STUCK_CLOCKS - 3, first + 1876.5);
+    expected = edges_between(first, first + 1876.5);
+    #200.0;
+    check_result(why, expected, 1876.5);
+    report("late_return_within_bound", why);
+
+    // Comparator back high one clock after the bound
+    why = "";
+    pulse_reset(why, 2000.0, 1'b1);
+    rises = done_rises;
+    #512.3;
+    comp = 1'b0;
+    late_trip(why, STUCK_CLOCKS - 2, $realtime + 1876.5);
+    #200.0;
+    check_stuck(why, rises);
+    report("late_return_past_bound", why);
+
+    // Reset while counting, then a whole conversion
+    why = "";
+    pulse_reset(why, 2000.0, 1'b1);
+    rises = done_rises;
+    #366.6;
+    comp = 1'b0;
+    wait_sel(why, 200.0);
+    #12.0;
+    comp = 1'b1;
+    #600.0;
+    if (count < 24'd30) add_fault(why, $sformatf("count %0d before rst, not counting", count));
+    conversion(why, 1000.0, 444.4, 1313.1, expected);
+    if (done_rises != rises + 1) add_fault(why, "done rose before the second conversion ended");
+    report("reset_while_counting", why);
+
+    // Reset while blanking, then a whole conversion
+    why = "";
+    pulse_reset(why, 2000.0, 1'b1);
+    #222.2;
+    comp = 1'b0;
+    wait_sel(why, 200.0);
+    #12.0;
+    comp = 1'b1;
+    conversion(why, 1000.0, 301.7, 999.9, expected);
+    report("reset_while_blanking", why);
 
     // Unknown outputs after reset
     why = "";
