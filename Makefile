@@ -6,9 +6,9 @@ CORNER ?= tt_27c_1v80
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic test conversion plot preamp-dc clean
+.PHONY: all netlists logic layout layout-png test conversion plot preamp-dc clean
 
-all: netlists logic
+all: netlists logic layout
 
 # SCHEMATICS
 netlists: $(NETLISTS)
@@ -32,10 +32,37 @@ build/logic/sequencer.so: $(RTL)
 	@test -s $(@D)/.so || { cat $(@D)/vlnggen.log; exit 1; }
 	mv $(@D)/.so $@
 
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
+CELL ?= channel
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+# Magic paints over shapes it finds on disk, so the old views go first.
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	rm -f $(@D)/$*.mag $(@D)/$*.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(@D)/$*.log 2>&1
+	@test -s $@ && test -s $(@D)/$*.mag || { cat $(@D)/$*.log; exit 1; }
+
+# The assembled channel reads every leaf's view.
+build/layout/channel.gds: $(filter-out build/layout/channel.gds,$(LAYOUTS:%=build/layout/%.gds))
+
+layout-png: layout
+	@test -s build/layout/$(CELL).gds || { echo "no layout of $(CELL) in build/layout" >&2; exit 1; }
+	klayout -zz -rd gds=build/layout/$(CELL).gds -rd cell=$(CELL) -rd png=build/layout/$(CELL).png -r scripts/layout_png.py
+
 # TESTS AND SIGN-OFF
+# The drawn leaves' own configurations run first, since they take seconds.
+CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml)) $(CONFIG)
+
 test: all
 	tclsh tests/all.tcl
-	signoff run $(CONFIG)
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
 
 conversion: all
 	signoff sim $(CONFIG) conversion --corner $(CORNER)

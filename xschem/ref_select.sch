@@ -11,16 +11,12 @@ T {Half-size dummies, source and drain on the output, clocked in
 antiphase to their gate, take back the channel charge that the
 switching gate releases onto vsel.} 0 130 0 0 0.25 0.25 {}
 T {Minimum local inverter for sel_b, on the analog supply.} -400 -230 0 0 0.25 0.25 {}
-T {wire load} -230 90 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -340 0 0 {name=p3 lab=vref1}
 C {devices/ipin.sym} -400 -310 0 0 {name=p4 lab=vref2}
 C {devices/ipin.sym} -400 -280 0 0 {name=p5 lab=sel}
 C {devices/opin.sym} -400 -250 0 0 {name=p6 lab=out}
-C {devices/capa.sym} -230 50 0 0 {name=C1 m=1 value=1f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -230 20 0 0 {name=lc1t lab=sel_b}
-C {devices/lab_pin.sym} -230 80 0 0 {name=lc1b lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -150 0 0 {name=MPI L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -380 -180 0 1 {name=lMPIt lab=vdd}
 C {devices/lab_pin.sym} -420 -150 0 0 {name=lMPIg lab=sel}
