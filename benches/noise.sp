@@ -12,10 +12,13 @@ xbias vdd 0 ibias vbp bias
 
 * REFERENCE LINE
 * The E sources carry the differential cross-check only, and are zero at DC.
+* The reference half enters after the line, so the cross-check's gain is the
+* comparator's own. It still reads about 6% above the figure, because above
+* 30 MHz its gain falls faster than the gain from pd.
 vref vref_src 0 {vref}
-eline vref_line vref_src diff 0 -0.5
-rline vref_line inn 5k
-cline inn 0 1p
+rline vref_src vref_line 5k
+cline vref_line 0 1p
+eline inn vref_line diff 0 -0.5
 
 * PHOTODIODE NODE
 vin pd_src 0 dc {vref} ac 1
@@ -67,7 +70,7 @@ echo density_10meg_nv = $&d10
 echo density_100meg_nv = $&d100
 echo input_mv_rms = $total_text
 
-* Differential cross-check: half the source on each input, the reference half through its line
+* Differential cross-check: half the source on each input, the reference half after its line
 alter vin ac = 0
 alter vdiff ac = 1
 noise v(xdut.x2.x) vdiff dec 50 10k 100meg

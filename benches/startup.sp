@@ -1,7 +1,7 @@
 * Power-up of the bias and comparator, preamp tail current settling
-* Design tail current: 1 uA through the 1/3 bias leg and the 19:2 tail finger ratio gives
-* 3.17 uA, and the tail's lower Vsd leaves 3.07 to 3.33 uA over the corners.
-.param ramp=10u start=0
+* Design tail current: 1 uA into six bias units gives 1/6 uA in the one-unit vbp leg,
+* and the tail is 22 units of the vbp diode, so 22/6 uA = 3.667 uA.
+.param ramp=1u start=0
 .option method=gear
 
 * SUPPLY AND BIAS
@@ -31,50 +31,63 @@ cpre pre 0 2f
 xgain vdd 0 pre comp vbp gain_stage
 xload comp 0 0 vdd vdd comp_buf sky130_fd_sc_hd__buf_1
 
-* Zero-current guess for the second run
-.nodeset v(xbias.vcas)=0 v(vbp)={vdd} v(xbias.pc)={vdd} v(xbias.a)=0 v(xbias.b)=0
+* ZERO-CURRENT STATE
+* Every bias device off: nfet gates and cascode gate at ground, pfet gates at
+* the supply. The values follow the supply's starting level, so they agree with
+* the all-zero operating point of the ramp runs and only the run with uic
+* starts from the state with the supply already up.
+.ic v(vdd)={start} v(vdd_preamp)={start} v(ibias)=0 v(xbias.a)=0 v(xbias.b)=0 v(xbias.vcas)=0
++ v(xbias.pc)={start} v(vbp)={start}
 
 .control
 set num_threads=1
-save i(vprobe) v(vdd)
-set tail = 3.2u
-set band = 0.32u
+save i(vprobe) v(vdd) v(vbp) v(xbias.vcas)
+set tail = 3.667u
+set band = 0.3667u
 
-* Ramp from 0 V
-tran 10n 30u
-let error = abs(abs(i(vprobe)) - $tail)
-meas tran last_out when error=$band cross=last
-let final = error[length(error)-1]
-let tail_final = abs(i(vprobe))
-let tail_end = tail_final[length(tail_final)-1]*1e6
+* Ramp from 0 V in 1 us
+tran 10n 20u
+let error_fast = abs(abs(i(vprobe)) - $tail)
+let final_fast = error_fast[length(error_fast)-1]
+let tail_fast = abs(i(vprobe))
+let tail_end = tail_fast[length(tail_fast)-1]*1e6
 echo tail_end_ua = $&tail_end
-if final < $band
-  let settle = last_out*1e6
+meas tran exit_fast when error_fast=$band cross=last
+if final_fast < $band
+  let settle = exit_fast*1e6
   echo settle_us = $&settle
 end
 
-* Supply on at t = 0 from the zero-current guess, no uic
+* Ramp from 0 V in 10 us
+alterparam ramp = 10u
+reset
+tran 10n 30u
+let error_slow = abs(abs(i(vprobe)) - $tail)
+let final_slow = error_slow[length(error_slow)-1]
+meas tran exit_slow when error_slow=$band cross=last
+if final_slow < $band
+  let settle = exit_slow*1e6
+  echo settle_slow_ramp_us = $&settle
+end
+
+* Supply up at t = 0, bias started from the zero-current state
 let supply = v(vdd)
 let supply_end = supply[length(supply)-1]
 set supply_text = "$&supply_end"
+alterparam ramp = 1u
 alterparam start = $supply_text
 reset
-tran 10n 30u
-let supply_start = v(vdd)[0]
-echo nodeset_supply_start_v = $&supply_start
-let error_nodeset = abs(abs(i(vprobe)) - $tail)
-let tail_start = abs(i(vprobe)[0])*1e6
-echo nodeset_tail_start_ua = $&tail_start
-let worst = vecmax(error_nodeset)
-let final = error_nodeset[length(error_nodeset)-1]
-if worst < $band
-  echo settle_nodeset_us = 0
-else
-  meas tran last_out_nodeset when error_nodeset=$band cross=last
-  if final < $band
-    let settle = last_out_nodeset*1e6
-    echo settle_nodeset_us = $&settle
-  end
+tran 10n 20u uic
+let zero_vcas = v(xbias.vcas)[0]
+let zero_vbp = v(vbp)[0]
+echo zero_state_vcas_v = $&zero_vcas
+echo zero_state_vbp_v = $&zero_vbp
+let error_zero = abs(abs(i(vprobe)) - $tail)
+let final_zero = error_zero[length(error_zero)-1]
+meas tran exit_zero when error_zero=$band cross=last
+if final_zero < $band
+  let settle = exit_zero*1e6
+  echo settle_zero_state_us = $&settle
 end
 .endc
 .end

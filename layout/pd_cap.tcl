@@ -1,5 +1,5 @@
-set plate_width 3.4
-set plate_length 3.4
+set plate_width 2
+set plate_length 2
 
 set cell pd_cap
 set root [file normalize [file join [file dirname [info script]] ..]]

@@ -48,10 +48,10 @@ C {devices/lab_pin.sym} -280 -130 0 0 {name=l_M2_S sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -280 -100 0 0 {name=l_M2_B sig_type=std_logic lab=vdd}
 T {filter capacitor, about 0.14 pF of gate. Keeps gain-stage steps off the preamp tail} -210 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -300 0 0 {name=M3
-W=6
+W=3
 L=2
-nf=2
-mult=1
+nf=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 120 -270 0 0 {name=l_M3_D sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 80 -300 0 1 {name=l_M3_G sig_type=std_logic lab=vbp_filt}
 C {devices/lab_pin.sym} 120 -330 0 0 {name=l_M3_S sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 120 -300 0 0 {name=l_M3_B sig_type=std_logic lab=vdd}
-T {load 0.33 uA, same 6/2 in two fingers as the bias diode} 190 -340 0 0 0.2 0.2 {}
+T {load 0.33 uA, two copies of the 3/2 unit of the bias diode} 190 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -50 0 0 {name=M4
 W=1.4
 L=0.25

@@ -11,10 +11,10 @@ C {devices/ipin.sym} -400 -180 0 0 {name=p4 lab=inn}
 C {devices/opin.sym} -400 -140 0 0 {name=p5 lab=out}
 C {devices/ipin.sym} -400 -100 0 0 {name=p6 lab=vbp}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -250 0 0 {name=M1
-W=57
+W=3
 L=2
-nf=19
-mult=1
+nf=1
+mult=22
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -28,11 +28,11 @@ C {devices/lab_pin.sym} 20 -220 0 0 {name=l_M1_D sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -20 -250 0 1 {name=l_M1_G sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 20 -280 0 0 {name=l_M1_S sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 -250 0 0 {name=l_M1_B sig_type=std_logic lab=vdd}
-T {tail 3.2 uA: 19 fingers of 3 um against the 2 of the bias diode (0.33 uA). The pair and mirror set the noise, so the supply goes here} 90 -290 0 0 0.2 0.2 {}
+T {tail 3.67 uA: 22 copies of the 3/2 unit of the bias diode (0.167 uA), 3.61 to 3.75 uA over the corners. Pair and mirror noise fall with this current, so the supply goes here} 90 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -50 0 0 {name=M2
-W=16
-L=0.5
-nf=1
+W=20
+L=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -47,11 +47,11 @@ C {devices/lab_pin.sym} -280 -20 0 0 {name=l_M2_D sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} -320 -50 0 1 {name=l_M2_G sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} -280 -80 0 0 {name=l_M2_S sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -280 -50 0 0 {name=l_M2_B sig_type=std_logic lab=vdd}
-T {pd side: L 0.5 raises Vsg and gives the headroom (93 mV at ff, 0.2 V). W 16 for gm/Id 17 to 19} -210 -90 0 0 0.2 0.2 {}
+T {pd side: L 1 raises Vsg, which pays for the mirror's source resistors at 0.2 V (60 mV to spare at fs, 70 C, 1.62 V). W 20 for gm/Id 15 to 18. Four fingers for the ABBA layout} -210 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -50 0 0 {name=M3
-W=16
-L=0.5
-nf=1
+W=20
+L=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -68,9 +68,9 @@ C {devices/lab_pin.sym} 320 -80 0 0 {name=l_M3_S sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 320 -50 0 0 {name=l_M3_B sig_type=std_logic lab=vdd}
 T {reference side, matched to M2} 390 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 200 0 0 {name=M4
-W=2
+W=12
 L=0.35
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -83,13 +83,13 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} -280 170 0 0 {name=l_M4_D sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} -320 200 0 1 {name=l_M4_G sig_type=std_logic lab=dn}
-C {devices/lab_pin.sym} -280 230 0 0 {name=l_M4_S sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -280 230 0 0 {name=l_M4_S sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} -280 200 0 0 {name=l_M4_B sig_type=std_logic lab=vss}
-T {mirror diode at 1.55 uA, moderate inversion: V_diode 0.49 V at ff. Wider or longer gives no less noise} -210 160 0 0 0.2 0.2 {}
+T {mirror diode at 1.85 uA, weak inversion: W 12 lowers Vgs to make room for the source resistor. Wider lowers the mirror pole and lets the gain stage noise in} -210 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 200 0 0 {name=M5
-W=2
+W=12
 L=0.35
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -102,9 +102,29 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 320 170 0 0 {name=l_M5_D sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 280 200 0 1 {name=l_M5_G sig_type=std_logic lab=dn}
-C {devices/lab_pin.sym} 320 230 0 0 {name=l_M5_S sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 230 0 0 {name=l_M5_S sig_type=std_logic lab=so}
 C {devices/lab_pin.sym} 320 200 0 0 {name=l_M5_B sig_type=std_logic lab=vss}
 T {mirror output, matched to M4} 390 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -280 350 0 0 {name=R1
+W=0.35
+L=10.26
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} -280 320 0 0 {name=l_R1_P sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} -280 380 0 0 {name=l_R1_M sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -300 350 0 1 {name=l_R1_B sig_type=std_logic lab=vss}
+T {11.7 kOhm of res_high_po in each source (22 mV) cuts the mirror noise. More breaks the headroom at fs, 70 C, 1.62 V} -210 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 320 350 0 0 {name=R2
+W=0.35
+L=10.26
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 320 320 0 0 {name=l_R2_P sig_type=std_logic lab=so}
+C {devices/lab_pin.sym} 320 380 0 0 {name=l_R2_M sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 300 350 0 1 {name=l_R2_B sig_type=std_logic lab=vss}
+T {matched to R1} 390 330 0 0 0.2 0.2 {}
 C {devices/capa.sym} -600 -250 0 0 {name=C1
 m=1
 value=2f
