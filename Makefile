@@ -6,7 +6,7 @@ CORNER ?= tt_27c_1v80
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic layout layout-png test conversion plot preamp-dc clean
+.PHONY: all netlists logic layout layout-png test conversion plot preamp-dc cross-corners clean
 
 all: netlists logic layout
 
@@ -74,7 +74,24 @@ plot: all
 
 # Pair headroom around both trip points, outside CI
 preamp-dc: all
-	signoff sim $(CONFIG) preamp_dc --corner tt_27c_1v80,ss_0c_1v62,ff_70c_1v98 --out build/preamp_dc
+	signoff sim $(CONFIG) preamp_dc --corner tt_27c_1v80,ss_0c_1v62,ff_70c_1v98,fs_70c_1v62 --out build/preamp_dc
+
+# CROSSINGS, OUTSIDE CI
+# Each block's shortest bench once at the crossings of the ranges, recorded
+# in doc/cross_corners.rst whether it meets its rows or not.
+CROSSINGS := ss_0c_1v62,fs_70c_1v62,tt_70c_1v62,ff_70c_1v62,sf_0c_1v62,sf_70c_1v62,fs_0c_1v62,ff_70c_1v98_rc_high,ss_0c_1v62_rc_low
+CROSS_RUNS := nestic--conversion nestic--noise nestic--preamp_dc nestic--startup nestic--bias_step \
+	reset_switch--leaf_reset_switch pd_cap--leaf_pd_cap ref_select--leaf_ref_select
+
+cross-corners: all
+	@mkdir -p build/cross
+	@for run in $(CROSS_RUNS); do \
+		echo "signoff sim crossings/$${run%%--*}.toml $${run##*--}"; \
+		signoff sim crossings/$${run%%--*}.toml $${run##*--} -j 4 --corner $(CROSSINGS) \
+			--out build/cross/$$run >build/cross/$$run.log 2>&1 || { cat build/cross/$$run.log; exit 1; }; \
+	done
+	tclsh scripts/cross_corners.tcl "make cross-corners on $$(date -u +%F) at commit $$(git rev-parse --short HEAD)" \
+		$(CROSS_RUNS:%=build/cross/%.log) >doc/cross_corners.rst
 
 clean:
 	rm -rf build
