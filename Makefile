@@ -81,7 +81,8 @@ preamp-dc: all
 # in doc/cross_corners.rst whether it meets its rows or not.
 CROSSINGS := ss_0c_1v62,fs_70c_1v62,tt_70c_1v62,ff_70c_1v62,sf_0c_1v62,sf_70c_1v62,fs_0c_1v62,ff_70c_1v98_rc_high,ss_0c_1v62_rc_low
 CROSS_RUNS := nestic--conversion nestic--noise nestic--preamp_dc nestic--startup nestic--bias_step \
-	reset_switch--leaf_reset_switch pd_cap--leaf_pd_cap ref_select--leaf_ref_select
+	reset_switch--leaf_reset_switch pd_cap--leaf_pd_cap ref_select--leaf_ref_select \
+	preamp--leaf_preamp gain_stage--leaf_gain_stage bias--leaf_bias
 
 cross-corners: all
 	@mkdir -p build/cross

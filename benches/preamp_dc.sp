@@ -11,10 +11,20 @@ xbias vdd 0 ibias vbp bias
 * PREAMP, LOADED BY THE GAIN STAGE
 vinn inn 0 0.6
 vinp inp 0 0.6
-xdut vdd 0 inp inn pre vbp preamp
+vprobe vdd vdd_preamp 0
+xdut vdd_preamp 0 inp inn pre vbp preamp
 cpre pre 0 2f
 xgain vdd 0 pre comp vbp gain_stage
 xload comp 0 0 vdd vdd comp_buf sky130_fd_sc_hd__buf_1
+
+* PAIR REPLICA
+* A copy of the pd-side pair device at the voltages of the labelled nets tail
+* and dn gives its Vdsat, since an extracted preamp's devices are renumbered
+* and can't be probed by name. With both inputs equal the reference side sits
+* at the same point.
+btail tail_copy 0 v=v(xdut.tail)
+bdn dn_copy 0 v=v(xdut.dn)
+xreplica dn_copy inp tail_copy vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 .control
 set num_threads=1
@@ -25,16 +35,12 @@ foreach ref 600 200
   alter vinp dc = $vref_text
   op
   let vsd_pd = (v(xdut.tail) - v(xdut.dn))*1e3
-  let vsd_ref = (v(xdut.tail) - v(pre))*1e3
-  let vdsat_pd = abs(@m.xdut.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1e3
-  let vdsat_ref = abs(@m.xdut.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1e3
+  let vdsat_pd = abs(@m.xreplica.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1e3
   let margin_pd = vsd_pd - vdsat_pd
   let v_diode = v(xdut.dn)*1e3
-  let tail_ua = abs(@m.xdut.xm1.msky130_fd_pr__pfet_01v8[id])*1e6
+  let tail_ua = abs(i(vprobe))*1e6
   echo vsd_pd_{$ref}_mv = $&vsd_pd
   echo vdsat_pd_{$ref}_mv = $&vdsat_pd
-  echo vsd_ref_{$ref}_mv = $&vsd_ref
-  echo vdsat_ref_{$ref}_mv = $&vdsat_ref
   echo margin_pd_{$ref}_mv = $&margin_pd
   echo diode_{$ref}_mv = $&v_diode
   echo tail_{$ref}_ua = $&tail_ua

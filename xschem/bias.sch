@@ -179,27 +179,3 @@ C {devices/lab_pin.sym} 880 100 0 1 {name=l_M9_G sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 920 130 0 0 {name=l_M9_S sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 100 0 0 {name=l_M9_B sig_type=std_logic lab=vss}
 T {cascode-gate diode at 14 to 19 nA: vcas 0.56 to 0.63 V, M1 and M3 at Vds 123 to 158 mV. L 20 is the longest bin} 990 60 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1300 -400 0 0 {name=C1
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1300 -430 0 0 {name=l_C1_p sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 1300 -370 0 0 {name=l_C1_m sig_type=std_logic lab=vss}
-T {wire load on vbp (estimate)} 1340 -420 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1300 -150 0 0 {name=C2
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1300 -180 0 0 {name=l_C2_p sig_type=std_logic lab=vcas}
-C {devices/lab_pin.sym} 1300 -120 0 0 {name=l_C2_m sig_type=std_logic lab=vss}
-T {wire load on vcas (estimate)} 1340 -170 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1300 100 0 0 {name=C3
-m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1300 70 0 0 {name=l_C3_p sig_type=std_logic lab=pc}
-C {devices/lab_pin.sym} 1300 130 0 0 {name=l_C3_m sig_type=std_logic lab=vss}
-T {wire load on pc (estimate)} 1340 80 0 0 0.2 0.2 {}

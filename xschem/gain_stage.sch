@@ -123,19 +123,3 @@ C {devices/lab_pin.sym} 480 -50 0 1 {name=l_M6_G sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 520 -20 0 0 {name=l_M6_S sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 520 -50 0 0 {name=l_M6_B sig_type=std_logic lab=vss}
 T {inverter nfet, minimum size} 590 -90 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 -200 0 0 {name=C1
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 800 -230 0 0 {name=l_C1_p sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 800 -170 0 0 {name=l_C1_m sig_type=std_logic lab=vss}
-T {wire load on x (estimate)} 840 -220 0 0 0.2 0.2 {}
-C {devices/capa.sym} -600 -200 0 0 {name=C2
-m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} -600 -230 0 0 {name=l_C2_p sig_type=std_logic lab=vbp_filt}
-C {devices/lab_pin.sym} -600 -170 0 0 {name=l_C2_m sig_type=std_logic lab=vss}
-T {wire load on vbp_filt (estimate)} -560 -220 0 0 0.2 0.2 {}

@@ -125,19 +125,3 @@ C {devices/lab_pin.sym} 320 320 0 0 {name=l_R2_P sig_type=std_logic lab=so}
 C {devices/lab_pin.sym} 320 380 0 0 {name=l_R2_M sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 300 350 0 1 {name=l_R2_B sig_type=std_logic lab=vss}
 T {matched to R1} 390 330 0 0 0.2 0.2 {}
-C {devices/capa.sym} -600 -250 0 0 {name=C1
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} -600 -280 0 0 {name=l_C1_p sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} -600 -220 0 0 {name=l_C1_m sig_type=std_logic lab=vss}
-T {wire load on tail (estimate)} -560 -270 0 0 0.2 0.2 {}
-C {devices/capa.sym} -600 200 0 0 {name=C2
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} -600 170 0 0 {name=l_C2_p sig_type=std_logic lab=dn}
-C {devices/lab_pin.sym} -600 230 0 0 {name=l_C2_m sig_type=std_logic lab=vss}
-T {wire load on the mirror gate net (estimate)} -560 180 0 0 0.2 0.2 {}

@@ -1,0 +1,328 @@
+set cell bias
+set root [file normalize [file join [file dirname [info script]] ..]]
+set out [file join $root build layout]
+file mkdir $out
+file delete -force [file join $out $cell.mag] [file join $out $cell.gds]
+cd $out
+load $cell
+cellname delete (UNNAMED)
+
+proc um {value} { return [format %.3fum $value] }
+proc paint_box {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+proc centre_box {x y half_width half_height} {
+    box values [um [expr {$x - $half_width}]] [um [expr {$y - $half_height}]] \
+        [um [expr {$x + $half_width}]] [um [expr {$y + $half_height}]]
+}
+
+# Bounding box in um of one layer's shapes inside a window
+proc extent {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    select area $layer
+    set result [lmap value [select bbox] {magic::i2u $value}]
+    select clear
+    return $result
+}
+
+# Geometry of a device relative to the lower left of its guard ring, read
+# from a copy placed away from the cell and removed again: ring size,
+# contact column centres, gate centres, and the metal1 spans of columns and
+# pads.
+proc probe {device contact parameters} {
+    set away -200
+    box values [um $away] [um $away] [um $away] [um $away]
+    magic::gencell sky130::$device probe {*}$parameters
+    lassign [lmap value [instance list abutment probe] {magic::i2u $value}] x1 y1 x2 y2
+    set width [expr {$x2 - $x1}]
+    set height [expr {$y2 - $y1}]
+    lassign [extent $contact $x1 $y1 $x2 $y2] cx1 cy1 cx2 cy2
+    foreach name {cx1 cx2} { set $name [expr {[set $name] - $x1}] }
+    foreach name {cy1 cy2} { set $name [expr {[set $name] - $y1}] }
+    set length [dict get $parameters l]
+    set fingers [dict get $parameters nf]
+    set step [expr {$length + 0.29}]
+    set columns {}
+    set gates {}
+    if {[dict exists $parameters doverlap] && [dict get $parameters doverlap] == 0 && $fingers > 1} {
+        set pitch [expr {($cx2 - $cx1 - 0.17 - $step) / ($fingers - 1)}]
+        for {set k 0} {$k < $fingers} {incr k} {
+            set left [expr {$cx1 + 0.085 + $k * $pitch}]
+            lappend columns $left [expr {$left + $step}]
+            lappend gates [expr {$left + $step / 2.0}]
+        }
+    } else {
+        for {set k 0} {$k <= $fingers} {incr k} {
+            lappend columns [expr {$cx1 + 0.085 + $k * $step}]
+        }
+        for {set k 0} {$k < $fingers} {incr k} {
+            lappend gates [expr {$cx1 + 0.085 + ($k + 0.5) * $step}]
+        }
+    }
+    set result [dict create width $width height $height columns $columns gates $gates \
+        column_y1 [expr {$cy1 - 0.06}] column_y2 [expr {$cy2 + 0.06}] \
+        pad_half [expr {max($length - 0.16, 0.17) / 2.0 + 0.06}]]
+    foreach {side low high} [list top $cy2 $height bottom 0 $cy1] {
+        set pads [extent pc $x1 [expr {$y1 + $low}] $x2 [expr {$y1 + $high}]]
+        if {[lindex $pads 3] > [lindex $pads 1]} {
+            dict set result ${side}_y1 [expr {[lindex $pads 1] - $y1 - 0.03}]
+            dict set result ${side}_y2 [expr {[lindex $pads 3] - $y1 + 0.03}]
+        }
+    }
+    select cell probe
+    delete
+    select clear
+    return $result
+}
+
+# Places a device with the lower left of its guard ring at x y and keeps
+# its geometry in cell coordinates.
+proc place {name device contact x y parameters} {
+    set shape [probe $device $contact $parameters]
+    box values [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sky130::$device $name {*}$parameters
+    dict set shape x $x
+    dict set shape y $y
+    foreach key {columns gates} {
+        dict set shape $key [lmap value [dict get $shape $key] {expr {$value + $x}}]
+    }
+    foreach key {column_y1 column_y2 top_y1 top_y2 bottom_y1 bottom_y2} {
+        if {[dict exists $shape $key]} {
+            dict set shape $key [expr {[dict get $shape $key] + $y}]
+        }
+    }
+    set ::device($name) $shape
+}
+
+proc get {name key} { return [dict get $::device($name) $key] }
+proc column {name index} { return [lindex [get $name columns] $index] }
+proc gate {name index} { return [lindex [get $name gates] $index] }
+proc right {name} { return [expr {[get $name x] + [get $name width]}] }
+proc top {name} { return [expr {[get $name y] + [get $name height]}] }
+
+# Ties one contact column sideways on local interconnect to a side of the
+# device's own guard ring.
+proc tie_to_ring {name index side} {
+    set x [column $name $index]
+    set ring_x [expr {$side eq "left" ? [get $name x] : [right $name]}]
+    paint_box li $x [expr {[get $name column_y1] + 0.04}] $ring_x [expr {[get $name column_y2] - 0.04}]
+}
+
+# Via1 with metal1 and metal2 pads stretched along each layer's own
+# direction (x or y), for the 0.03 um end surround.
+proc via1_at {x y {metal1 y} {metal2 x}} {
+    centre_box $x $y 0.13 0.13
+    paint via1
+    if {$metal1 eq "y"} { centre_box $x $y 0.13 0.16 } else { centre_box $x $y 0.16 0.13 }
+    paint metal1
+    if {$metal2 eq "y"} { centre_box $x $y 0.13 0.16 } else { centre_box $x $y 0.16 0.13 }
+    paint metal2
+}
+
+proc vertical {layer x y1 y2} { paint_box $layer [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2 }
+proc horizontal {layer y x1 x2} { paint_box $layer $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}] }
+
+# Ties one contact column on local interconnect straight down to the bottom
+# of the device's guard ring, or up to its top.
+proc tie_down {name index} {
+    set x [column $name $index]
+    paint_box li [expr {$x - 0.085}] [get $name y] [expr {$x + 0.085}] [expr {[get $name column_y1] + 0.04}]
+}
+proc tie_up {name index} {
+    set x [column $name $index]
+    paint_box li [expr {$x - 0.085}] [expr {[get $name column_y2] - 0.04}] [expr {$x + 0.085}] [top $name]
+}
+
+# Shorts a dummy finger of an array to vss: its gate contact joins both of
+# its columns on local interconnect above the diffusion, and both columns
+# run down to the ring.
+proc dummy {name finger} {
+    set left [column $name [expr {2 * $finger}]]
+    set right [column $name [expr {2 * $finger + 1}]]
+    paint_box li [expr {$left - 0.085}] [get $name column_y2] [expr {$right + 0.085}] \
+        [expr {[get $name top_y2] - 0.03}]
+    tie_down $name [expr {2 * $finger}]
+    tie_down $name [expr {2 * $finger + 1}]
+}
+
+# Joins the upper gate contacts of fingers first to last on metal1.
+proc strap {name first last} {
+    paint_box metal1 [expr {[gate $name $first] - [get $name pad_half]}] [get $name top_y1] \
+        [expr {[gate $name $last] + [get $name pad_half]}] [get $name top_y2]
+}
+
+set nfet sky130_fd_pr__nfet_01v8
+set nfet_lvt sky130_fd_pr__nfet_01v8_lvt
+set pfet sky130_fd_pr__pfet_01v8
+set gap 0.8
+
+# MIRROR ARRAY
+# Nine 2/2 units on separate diffusions, each with its source on the left:
+# a dummy, three input units, the output unit, three input units, a dummy.
+# Shared diffusion cannot hold this order, since the output unit's drain
+# would abut an input unit. The ring carries the vss rail.
+set units {dummy input input input output input input input dummy}
+place mirror $nfet ndc 0 0 {w 2 l 2 nf 9 doverlap 0 guard 1 topc 1 botc 0 viagb 100}
+set row_a [top mirror]
+
+# CASCODE ARRAY
+# The same order in 2/0.5 lvt units, on the mirror's ring and flush with
+# its right side.
+set cascode_shape {w 2 l 0.5 nf 9 doverlap 0 guard 1 topc 1 botc 0 gbc 0}
+set cascode_width [dict get [probe $nfet_lvt ndc $cascode_shape] width]
+place cascode $nfet_lvt ndc [expr {[right mirror] - $cascode_width}] $row_a $cascode_shape
+set row_b [top cascode]
+
+# START DEVICE
+# The uncascoded device on the input gate, left of the cascodes. Its gate
+# contact faces the mirror's gate strap and its drain leaves upwards.
+place start $nfet ndc 0 $row_a {w 0.5 l 8 nf 1 guard 1 topc 0 botc 1 gbc 0}
+
+# PFET ROW AND CASCODE-GATE DIODE
+# The branch pair sits above the start device, so that pc runs straight up
+# from its drain. The cascode-gate diode stands on the cascode ring with its
+# drain under the pair's vcas column, offset to clear the pair's gate
+# contact.
+set pair_shape {w 0.5 l 2 nf 2 guard 1 topc 0 botc 1 grc 0}
+set pair_probe [probe $pfet pdc $pair_shape]
+set pad_right [expr {[lindex [dict get $pair_probe gates] 1] + [dict get $pair_probe pad_half]}]
+set vcas_x [expr {$pad_right + 0.14 + 0.115}]
+set diode_shape {w 0.5 l 20 nf 1 guard 1 topc 0 botc 1 gbc 0}
+set diode_probe [probe $nfet ndc $diode_shape]
+place vcas_diode $nfet ndc [expr {$vcas_x - [lindex [dict get $diode_probe columns] 0]}] $row_b $diode_shape
+
+set pfet_y [expr {[top vcas_diode] + $gap}]
+place pair $pfet pdc 0 $pfet_y $pair_shape
+place vbp_diode $pfet pdc [right pair] $pfet_y {w 3 l 2 nf 1 guard 1 topc 0 botc 1 glc 0 viagt 100}
+paint_box nwell -0.265 [expr {$pfet_y - 0.265}] [expr {[right vbp_diode] + 0.265}] \
+    [expr {[top vbp_diode] + 0.265}]
+
+# EDGES AND RAILS
+# Channel for the vertical joins on metal1, right of the arrays
+set left -0.265
+set channel {a b ibias vbp}
+set index 0
+foreach net $channel {
+    set join($net) [expr {[right mirror] + 0.6 + 0.5 * $index}]
+    incr index
+}
+set right_edge [expr {$join(vbp) + 0.4}]
+set vdd_y [top vbp_diode]
+horizontal metal1 0 $left $right_edge
+horizontal metal1 $vdd_y $left $right_edge
+
+# SUPPLY TIES
+set finger 0
+foreach unit $units {
+    if {$unit eq "dummy"} {
+        dummy mirror $finger
+        dummy cascode $finger
+    } else {
+        tie_down mirror [expr {2 * $finger}]
+    }
+    incr finger
+}
+tie_to_ring start 1 right
+tie_to_ring vcas_diode 1 right
+tie_up pair 1
+tie_to_ring vbp_diode 1 right
+
+# MIRROR DRAINS AND CASCODE TERMINALS
+# Metal2 lines over each array reach the joins in the channel.
+set line_y(mirror,a) [expr {[get mirror column_y1] + 0.45}]
+set line_y(mirror,b) [expr {[get mirror column_y2] - 0.45}]
+set line_y(cascode,vbp) [expr {[get cascode column_y1] + 0.3}]
+set line_y(cascode,ibias) [expr {[get cascode column_y1] + 0.8}]
+set line_y(cascode,b) [expr {[get cascode column_y1] + 1.3}]
+set line_y(cascode,a) [expr {[get cascode column_y1] + 1.8}]
+set finger 0
+foreach unit $units {
+    set source [expr {2 * $finger}]
+    set drain [expr {2 * $finger + 1}]
+    switch $unit {
+        input {
+            via1_at [column mirror $drain] $line_y(mirror,a)
+            via1_at [column cascode $source] $line_y(cascode,a)
+            via1_at [column cascode $drain] $line_y(cascode,ibias)
+        }
+        output {
+            via1_at [column mirror $drain] $line_y(mirror,b)
+            via1_at [column cascode $source] $line_y(cascode,b)
+            via1_at [column cascode $drain] $line_y(cascode,vbp)
+        }
+    }
+    incr finger
+}
+horizontal metal2 $line_y(mirror,a) [expr {[column mirror 3] - 0.16}] [expr {$join(a) + 0.16}]
+horizontal metal2 $line_y(mirror,b) [expr {[column mirror 9] - 0.16}] [expr {$join(b) + 0.16}]
+horizontal metal2 $line_y(cascode,a) [expr {[column cascode 2] - 0.16}] [expr {$join(a) + 0.16}]
+horizontal metal2 $line_y(cascode,b) [expr {[column cascode 8] - 0.16}] [expr {$join(b) + 0.16}]
+horizontal metal2 $line_y(cascode,ibias) [expr {[column cascode 3] - 0.16}] [expr {$join(ibias) + 0.16}]
+horizontal metal2 $line_y(cascode,vbp) [expr {[column cascode 9] - 0.16}] [expr {$join(vbp) + 0.16}]
+
+# IBIAS
+# Mirror gates strapped on metal1 and taken to the channel on metal2 over
+# the dummy. The start device's gate contact is straight above the strap.
+strap mirror 1 7
+set strap_y [expr {([get mirror top_y1] + [get mirror top_y2]) / 2.0}]
+via1_at [gate mirror 7] $strap_y x x
+horizontal metal2 $strap_y [expr {[gate mirror 7] - 0.16}] $right_edge
+vertical metal1 [gate mirror 1] [get mirror top_y1] [get start bottom_y2]
+
+# VCAS
+# Cascode gates strapped on metal1, up to the diode's gate contact, which
+# joins its drain; the drain runs on up to the branch pair.
+strap cascode 1 7
+vertical metal1 [gate cascode 4] [get cascode top_y1] [get vcas_diode bottom_y2]
+paint_box metal1 [expr {$vcas_x - 0.115}] [get vcas_diode bottom_y1] \
+    [expr {[gate vcas_diode 0] - [get vcas_diode pad_half] + 0.1}] [get vcas_diode bottom_y2]
+vertical metal1 $vcas_x [get vcas_diode bottom_y1] [get pair column_y2]
+
+# PC
+# Start drain straight up to the branch pair's diode column and gate strap.
+set pc_x [column start 0]
+vertical metal1 $pc_x [get start column_y1] [get pair column_y1]
+paint_box metal1 [expr {$pc_x - 0.115}] [get pair bottom_y1] \
+    [expr {[gate pair 1] + [get pair pad_half]}] [get pair bottom_y2]
+
+# VBP
+set vbp_y [expr {[get vbp_diode column_y2] - 0.4}]
+set vbp_x [column vbp_diode 0]
+paint_box metal1 [expr {$vbp_x - 0.115}] [get vbp_diode bottom_y1] \
+    [expr {[gate vbp_diode 0] - [get vbp_diode pad_half] + 0.1}] [get vbp_diode bottom_y2]
+vertical metal1 $vbp_x [get vbp_diode bottom_y1] [get vbp_diode column_y1]
+via1_at $vbp_x $vbp_y
+horizontal metal2 $vbp_y $left [expr {$join(vbp) + 0.16}]
+
+# CHANNEL JOINS
+foreach {net low high} [list \
+    a $line_y(mirror,a) $line_y(cascode,a) \
+    b $line_y(mirror,b) $line_y(cascode,b) \
+    ibias $strap_y $line_y(cascode,ibias) \
+    vbp $line_y(cascode,vbp) $vbp_y] {
+    via1_at $join($net) $low
+    via1_at $join($net) $high
+    vertical metal1 $join($net) [expr {$low - 0.16}] [expr {$high + 0.16}]
+}
+
+# PORTS
+# Labels go on top-cell metal, in the order of the schematic's ports.
+set index 1
+foreach {net layer x y} [list \
+    vdd metal1 [expr {$left + 0.3}] $vdd_y \
+    vss metal1 [expr {$left + 0.3}] 0 \
+    ibias metal2 [expr {$right_edge - 0.2}] $strap_y \
+    vbp metal2 [expr {$left + 0.2}] $vbp_y] {
+    centre_box $x $y 0.1 0.1
+    label $net c $layer
+    port make $index
+    incr index
+}
+
+select top cell
+puts "$cell size [lmap value [box values] {magic::i2u $value}]"
+writeall force
+gds write $cell
+quit -noprompt
