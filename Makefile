@@ -49,9 +49,11 @@ build/layout/%.gds: layout/%.tcl
 # The assembled channel reads every leaf's view.
 build/layout/channel.gds: $(filter-out build/layout/channel.gds,$(LAYOUTS:%=build/layout/%.gds))
 
+# The channel's picture in doc/ is this target's copy.
 layout-png: layout
 	@test -s build/layout/$(CELL).gds || { echo "no layout of $(CELL) in build/layout" >&2; exit 1; }
 	klayout -zz -rd gds=build/layout/$(CELL).gds -rd cell=$(CELL) -rd png=build/layout/$(CELL).png -r scripts/layout_png.py
+	test "$(CELL)" != channel || cp build/layout/channel.png doc/channel_layout.png
 
 # TESTS AND SIGN-OFF
 # The drawn leaves' own configurations run first, since they take seconds.

@@ -1,6 +1,4 @@
 NESTIC kickback onto the photodiode node at 10 nA
-.include spice/channel.spice
-.include spice/comparator.spice
 .include spice/logic.spice
 .include benches/channel_bench.spice
 

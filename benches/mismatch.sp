@@ -1,6 +1,4 @@
 NESTIC interval spread at 10 nA, one mismatch sample
-.include spice/channel.spice
-.include spice/comparator.spice
 .include spice/logic.spice
 .include benches/channel_bench.spice
 

@@ -1,6 +1,4 @@
 * Comparator input-referred noise at the trip point, in the analog channel
-.include $ROOT/spice/channel.spice
-.include $ROOT/spice/comparator.spice
 .param vref=0.6
 .option method=gear
 

@@ -1,6 +1,4 @@
 NESTIC analog supply power over one conversion at 10 nA
-.include spice/channel.spice
-.include spice/comparator.spice
 .include spice/logic.spice
 .include benches/channel_bench.spice
 

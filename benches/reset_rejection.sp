@@ -1,6 +1,4 @@
 NESTIC reset rejection, interval with the row supply lowered
-.include spice/channel.spice
-.include spice/comparator.spice
 .include spice/logic.spice
 .include benches/channel_bench.spice
 

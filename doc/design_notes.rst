@@ -250,8 +250,22 @@ Blanking counted at the synchronised comparator output let a glitch inside
 the four clocks after ``sel`` rose reach the state machine, because those
 samples arrive two clocks late. The four clocks are now counted at the
 comparator from the clock where ``sel`` rises, so the state machine ignores
-``comp_sync`` for six clocks. The shortest interval it can measure is seven
-clocks (140 ns).
+``comp_sync`` for six clocks.
+
+Stuck comparator
+----------------
+
+A comparator still low after the reference switch was read as the second
+trip once blanking ended, which gave ``done`` with a count of about seven
+and no flag. The sequencer now waits after blanking for a synchronised high
+``comp`` before it accepts the second trip. If ``comp`` is not seen high
+within eight clocks (240 ns after ``sel`` rises), it sets ``stuck``, holds
+the count at the 14 clocks from the first trip to the flag, and never
+raises ``done``. The comparator is back high 0.5 to 1.3 ns after ``sel`` at
+every corner in ``conversion``, so the bound has a wide margin. The
+shortest interval the sequencer can measure is now eight clocks (160 ns).
+Icarus 13 rejects ``inside`` expressions, so the state machine compares its
+states one by one.
 
 Bench faults
 ------------
@@ -263,3 +277,86 @@ Bench faults
   ``pd`` and ``vsel`` before the comparator edge. A sample whose comparator
   trips before ``pd`` reaches the reference gave no figure. The reference
   level is now read 100 ns ahead of the edge, and the delay may be negative.
+- The reset-rejection post script printed ``early`` as a literal 0, which the
+  review table then cited as a result. ``early`` and ``stuck`` are now read
+  from each run's raw file.
+- The blanking test put its glitch inside the first trip's low pulse, so the
+  edge reader passed with its blanking removed. The glitch now comes 10 ns
+  after ``comp`` is high again, and the test fails on a copy of the reader
+  without blanking.
+- ngspice's default gmin of 1e-12 S a junction read 200 fA of false leakage
+  through the off reset switch at 0.2 V at every corner. The leaf bench sets
+  ``gmin=1e-18`` and reads 70 fA at 70 C.
+- A first bias leaf bench ramped the supply from 0 V and stopped with
+  "Timestep too small" at ss_0c_1v62 on the extracted bias, because ``ibias``
+  sat at 77 V from the 1 uA source and its 100 MOhm shunt at t = 0. The leaf
+  bench reads an operating point, and start-up stays with ``startup``.
+- Benches that probed devices inside the preamp by name (``@m.xdut.xm2...``)
+  failed once the preamp was extracted, because extracted devices are
+  renumbered. ``preamp_dc`` now reads Vdsat from a copy of the pd-side pair
+  device held at the voltages of the labelled nets ``tail`` and ``dn``.
+
+Layout
+------
+
+- Magic reads bare numbers given to ``box values`` in lambda (0.01 um) but
+  reports positions in internal units (0.005 um). A probe box built from
+  reported numbers came out twice too large and picked up a neighbour's
+  contacts. Reported numbers now carry an ``i`` suffix and our own ``um``.
+- After ``move`` Magic still reported an instance's old position, so every
+  device is placed once at its final spot.
+- Guard rings of different heights that touch overlapped their contact
+  arrays. Touching rings have no side contacts and tap on top and bottom
+  only, and a device stacked on another sits on its ring line with no bottom
+  contacts.
+- In ``ref_select`` two metal1 gate lines shorted ``sel`` to ``sel_b``
+  through overlapping stubs, which LVS caught. Three gate lines, ``sel``
+  between two ``sel_b`` lines, mend it.
+- Full-length metal1 on the preamp's contact columns coupled ``dn`` and
+  ``out`` to their neighbours: ``out`` carried 8.1 fF and ``dn`` 10.4 fF, and
+  the channel's noise at fs_70c_1v62 and 0.2 V read 0.595 mV. With one
+  contact and via under each bar the loads are 4.7 and 7.3 fF and the noise
+  0.575 mV.
+- A two-row preamp tail made the cell 26 um wide and ``out``'s wire 19.5 um
+  long. Four rows of six fingers, with two dummies tied to ``tail``, bring it
+  to 15.4 um.
+- An unconnected mirror gate pad is under metal1's minimum area, so the
+  mirror pieces have top pads only.
+- The bias mirror's shared diffusion could not hold the order dummy, three
+  inputs, output, three inputs, dummy, because the output's drain would abut
+  an input unit. Each unit sits on its own diffusion with its source on the
+  left.
+- The short inverter pfet between two taller neighbours left a 1.05 um
+  n-well notch against the 1.27 um rule. One n-well covers the whole pfet
+  row of the gain stage.
+- A leftover estimated wire load in a drawn leaf's schematic failed LVS as
+  an element that cannot be drawn. Drawn leaves carry no wire loads.
+
+- The xschem leaf netlists are top-level netlists (a commented
+  ``**.subckt`` and an ``.end``), so a deck that included the channel's
+  SPICE put the leaf devices at its top level wherever the leaves were not
+  listed cells, and ngspice stopped with "device already exists". The
+  channel decks now leave the channel and its leaves to the configuration.
+- The node capacitor's metal3 must keep 1.34 um from unrelated metal3, so
+  the height of the ``pd`` via stack above the capacitor sets where the
+  capacitor sits in the channel.
+- Metal3 pads at the via2 and via3 stacks were under the 0.24 um2 minimum
+  area. The pads are 0.8 x 0.34 um.
+- Via pads wider than a 0.26 um metal2 line left 0.13 um notches. Those
+  lines are drawn as tall as their pads.
+- With the channel drawn, the swapped comparator inputs no longer fail
+  ``conversion_typical``, because the benches simulate the channel's
+  extraction and a slip in its netlist does not reach it. The slip is now
+  planted in the channel's own configuration, where LVS catches it.
+
+Coupling onto the photodiode node
+---------------------------------
+
+The drawn channel couples 0.42 fF from ``vsel`` onto ``pd``, almost all of
+it inside the preamp between the interdigitated ``inp`` and ``inn`` gate
+straps. When ``vsel`` falls by 0.4 V at the reference switch this moves the
+70 fF node by about 2 mV, so ``switch_mv`` reads 3.6 to 4.4 mV on the
+extracted channel against 1.8 mV on the schematic. ``comp`` has no
+coupling line to ``pd`` in the extraction, ``rst`` has 0.09 fF and the
+preamp output 0.07 fF. The ``pd`` route is 4.5 um of metal1 with a vss
+line on each side.
