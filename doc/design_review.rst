@@ -167,32 +167,121 @@ range and the kickback sound.
      - Severity
      - Fix or reason for none
      - Test or run
-   * - R-1
+   * - B-1
      - ``startup`` at ff_70c_1v98 reads 10.06 us. The bench's 0.5 pF across
        the bias source adds 99 nA during the 10 us ramp, so the tail runs at
        3.55 to 3.62 uA against the 3.52 uA edge of its band until the ramp
        ends. Every ff variant gives 10.00 to 10.06 us.
      - high
-     - None yet. A lower mirror ratio would pass start-up but costs the
-       noise row at ff, which has 0.7% of margin. The row is on the pending
-       list with this analysis.
-     - ``startup`` at every corner in the CI run.
-   * - R-2
+     - The supply now ramps in 1 us and ``settle_us`` runs from the start
+       of the ramp, so the figure measures the bias and not the ramp (R-6
+       below).
+     - ``startup`` at every corner in the CI run ({startup}).
+   * - B-2
      - Noise exceeds 0.6 mV at 70 C and 1.62 V: 0.628 mV at ff and 0.2 V,
        0.606 mV at tt, 0.607 mV at ss. The pair's threshold falls with the
        supply, because its n-well is on vdd, and its headroom margin at
        0.2 V drops to 50 mV at ff_70c_1v62.
      - high
-     - None yet. The case is kept as the project's own row
-       ``noise_hot_low_supply`` (ff_70c_1v98 at 1.62 V) and is on the
-       pending list.
-     - ``noise_hot_low_supply`` in the CI run.
-   * - R-3
+     - The comparator was resized for headroom and noise together (R-1 and
+       R-2 below). The row now runs at 70 C and 1.62 V at every corner.
+     - ``noise_hot_low_supply`` in the CI run ({noise_hot_low_supply}).
+   * - B-3
      - At the kit's fs process corner the pd-side pair device leaves
        saturation at 0.2 V (Vsd - Vdsat of -16 mV at 70 C and 1.98 V), the
        preamp swing falls to 71 mV and the trip offset moves by 16 mV
        between the trips.
      - medium
-     - None yet. The skewed corners are part of the cross-corner runs,
-       which are on the pending list.
-     - On ``signoff/pending`` (``cross_corner_runs``).
+     - Fixed with R-1 below. fs_70c_1v62 is now a locked corner.
+     - ``preamp_headroom`` in the CI run, and ``doc/cross_corners.rst``.
+
+Review of the first circuit
+---------------------------
+
+The first landed channel was read as a design review reads it: leaves,
+benches, waveforms and measurement code, with short runs at single corners
+and crossings. Its findings and the fix as built:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 7 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - R-1
+     - At the kit's fs process, 70 C and 1.62 V the pd-side pair device
+       left saturation at the 0.2 V trip (margin -53 mV). The preamp's gain
+       fell to about 1 and the noise read 1.87 mV.
+     - high
+     - Pair 20/1 in place of 16/0.5 and mirror 12/0.35 in place of 2/0.35,
+       so the pair's Vsg rises and the mirror's Vgs falls. The rule
+       ``V_diode <= 0.2 V + Vsg - Vdsat - 50 mV`` holds at every corner and
+       crossing.
+     - Rows ``preamp_headroom`` and ``preamp_headroom_hot_low_supply`` in
+       the CI run ({preamp_headroom}), the preamp's own row
+       ``pair_headroom`` on its drawn layout, and ``doc/cross_corners.rst``.
+   * - R-2
+     - The noise row had no margin (0.596 mV at ff_70c_1v98) and missed at
+       70 C and 1.62 V (0.628 mV).
+     - high
+     - 11.7 kOhm of res_high_po in each mirror source, a tail of 22 units
+       (3.67 uA) paid for by halving the vbp leg to 0.167 uA, and whole
+       matched units throughout the bias so the tail holds across corners.
+       The per-device breakdown at the worst case is in the design notes.
+     - ``noise`` and ``noise_hot_low_supply`` at every corner on the
+       extracted channel in the CI run ({noise}), and ``noise`` in the
+       channel's own configuration.
+   * - R-3
+     - A comparator stuck low after the reference switch gave ``done`` with
+       a count of 7 and no flag.
+     - high
+     - After blanking the sequencer waits for a synchronised high ``comp``.
+       If none comes within eight clocks it sets the new output ``stuck``,
+       holds the count and never raises ``done``.
+     - Icarus cases ``stuck_low_after_switch``, ``late_return_within_bound``,
+       ``late_return_past_bound``, ``reset_while_counting`` and
+       ``reset_while_blanking`` in ``tests/sequencer.test``.
+   * - R-4
+     - A halved power average, a reset shift taken against its own nominal
+       run and ``switch_mv`` printing the trip step all passed.
+     - high
+     - The figure arithmetic is in tested procedures
+       (``scripts/figures.tcl``, ``conversion.tcl``, ``measure.tcl``), and
+       each post script only loads its runs and prints.
+     - Tcl tests ``power-*``, ``rejection-*``, ``shape-*`` and the files
+       ``tests/figures.test`` and ``tests/post.test``.
+   * - R-5
+     - The blanking test's glitch fell inside the first trip's low pulse,
+       so the reader passed with its blanking removed.
+     - medium
+     - The glitch comes 10 ns after ``comp`` is high again.
+     - Tcl test ``trips-2``, which failed on a copy of the reader without
+       blanking (read 70 ns in place of 2400 ns).
+   * - R-6
+     - The zero-current start was never simulated, and the start-up figure
+       measured the 10 us ramp.
+     - medium
+     - The supply ramps in 1 us and ``settle_us`` runs from the start of the
+       ramp. The deck also starts from the zero-current state with ``uic``
+       and ``.ic`` and prints ``settle_zero_state_us``, and prints
+       ``settle_slow_ramp_us`` after a 10 us ramp.
+     - ``startup`` at every corner in the CI run ({startup}).
+   * - R-7
+     - The reset-rejection post script printed ``early`` as a literal 0,
+       and the DR-2 row above cited it as a result.
+     - medium
+     - ``early`` and ``stuck`` are read from each run's raw file. The DR-2
+       row now cites the sampled value.
+     - Tcl tests ``flags-1`` to ``flags-3`` and ``post.test``; ``reset_rejection``
+       in the CI run.
+   * - R-8
+     - The differential cross-check of the noise bench read 45% above the
+       figure, because half its signal sat behind the 5 kOhm and 1 pF line.
+     - low
+     - The reference half enters after the line, so the cross-check sees
+       the comparator alone.
+     - ``differential_input_mv_rms`` beside ``input_mv_rms`` in ``noise``
+       ({differential}).

@@ -30,7 +30,7 @@ set final_code [expr {round([lindex $vectors end end])}]
 set script [string map [list TABLE $table PNG $png_path CODE $final_code] {
 set terminal pngcairo size 900,700 font "sans,10"
 set output "PNG"
-set multiplot layout 4,1 title "NESTIC conversion at 10 nA, tt_27c_1v80, schematic" noenhanced
+set multiplot layout 4,1 title "NESTIC conversion at 10 nA, tt_27c_1v80, extracted channel" noenhanced
 set lmargin 10
 set grid
 set xrange [0:*]
