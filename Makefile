@@ -40,7 +40,7 @@ CELL ?= channel
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
 # Magic paints over shapes it finds on disk, so the old views go first.
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl $(wildcard layout/common/*.tcl)
 	@mkdir -p $(@D)
 	rm -f $(@D)/$*.mag $(@D)/$*.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(@D)/$*.log 2>&1

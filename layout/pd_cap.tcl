@@ -2,19 +2,11 @@ set plate_width 2
 set plate_length 2
 
 set cell pd_cap
-set root [file normalize [file join [file dirname [info script]] ..]]
-set out [file join $root build layout]
-file mkdir $out
-file delete -force [file join $out $cell.mag] [file join $out $cell.gds]
-cd $out
+source [file join [file dirname [info script]] common open.tcl]
 load $cell
 cellname delete (UNNAMED)
 
-proc um {value} { return [format %.3fum $value] }
-proc centre_box {x y half_width half_height} {
-    box values [um [expr {$x - $half_width}]] [um [expr {$y - $half_height}]] \
-        [um [expr {$x + $half_width}]] [um [expr {$y + $half_height}]]
-}
+source [file join $common um.tcl]
 
 # Bounding box in um of one layer's shapes inside the capacitor's cell
 proc extent {instance layer} {
@@ -65,8 +57,4 @@ centre_box $tap_x $tap_y 0.3 0.3
 label vss c metal3
 port make 2
 
-select top cell
-puts "$cell size [lmap value [box values] {magic::i2u $value}]"
-writeall force
-gds write $cell
-quit -noprompt
+source [file join $common write.tcl]

@@ -9,28 +9,11 @@ set resistor_width 0.35
 set resistor_length 10.26
 
 set cell preamp
-set root [file normalize [file join [file dirname [info script]] ..]]
-set out [file join $root build layout]
-file mkdir $out
-file delete -force [file join $out $cell.mag] [file join $out $cell.gds]
-cd $out
+source [file join [file dirname [info script]] common open.tcl]
 load $cell
 cellname delete (UNNAMED)
 
-# Coordinates are in um and go to Magic in internal units, so that every
-# edge lands on the 5 nm grid.
-proc grid {value} { return [format %di [expr {round($value / 0.005)}]] }
-proc set_box {x1 y1 x2 y2} {
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-}
-proc paint_box {layer x1 y1 x2 y2} {
-    set_box $x1 $y1 $x2 $y2
-    paint $layer
-}
-proc centre_box {x y half_width half_height} {
-    set_box [expr {$x - $half_width}] [expr {$y - $half_height}] \
-        [expr {$x + $half_width}] [expr {$y + $half_height}]
-}
+source [file join $common grid.tcl]
 
 # Guard ring centre lines of an instance, in um
 proc ring {instance} {
@@ -421,8 +404,4 @@ foreach {net x y} [list \
     label $net c metal2
 }
 
-select top cell
-puts "$cell size [lmap value [box values] {magic::i2u $value}]"
-writeall force
-gds write $cell
-quit -noprompt
+source [file join $common write.tcl]

@@ -4,23 +4,11 @@ set inverter_width 0.42
 set length 0.15
 
 set cell ref_select
-set root [file normalize [file join [file dirname [info script]] ..]]
-set out [file join $root build layout]
-file mkdir $out
-file delete -force [file join $out $cell.mag] [file join $out $cell.gds]
-cd $out
+source [file join [file dirname [info script]] common open.tcl]
 load $cell
 cellname delete (UNNAMED)
 
-proc um {value} { return [format %.3fum $value] }
-proc paint_box {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-proc centre_box {x y half_width half_height} {
-    box values [um [expr {$x - $half_width}]] [um [expr {$y - $half_height}]] \
-        [um [expr {$x + $half_width}]] [um [expr {$y + $half_height}]]
-}
+source [file join $common um.tcl]
 
 # Guard ring centre lines of an instance, in um
 proc ring {instance} {
@@ -203,8 +191,4 @@ foreach {net layer x y} [list \
     incr index
 }
 
-select top cell
-puts "$cell size [lmap value [box values] {magic::i2u $value}]"
-writeall force
-gds write $cell
-quit -noprompt
+source [file join $common write.tcl]

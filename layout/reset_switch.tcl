@@ -2,19 +2,11 @@ set switch_width 0.42
 set switch_length 4
 
 set cell reset_switch
-set root [file normalize [file join [file dirname [info script]] ..]]
-set out [file join $root build layout]
-file mkdir $out
-file delete -force [file join $out $cell.mag] [file join $out $cell.gds]
-cd $out
+source [file join [file dirname [info script]] common open.tcl]
 load $cell
 cellname delete (UNNAMED)
 
-proc um {value} { return [format %.3fum $value] }
-proc paint_box {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
+source [file join $common um.tcl]
 
 # Bounding box in um of one layer's shapes inside an instance's guard ring
 proc extent {instance layer} {
@@ -55,8 +47,4 @@ paint_box metal1 [expr {$middle - 0.5}] [expr {$ring_y1 - 0.115}] [expr {$middle
 label vss c metal1
 port make 4
 
-select top cell
-puts "$cell size [lmap value [box values] {magic::i2u $value}]"
-writeall force
-gds write $cell
-quit -noprompt
+source [file join $common write.tcl]
