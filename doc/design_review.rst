@@ -4,9 +4,12 @@ Design review
 The channel plan was reviewed before any design work by reviewers who had
 only the specification and the plan. Their findings DR-1 to DR-10 and the
 cases C-1 to C-4 of a second reading of the plan are kept here with the fix
-as built and the test or run that covers each one. Runs are named by the
-command that made them. "CI run" means ``signoff run signoff/nestic.toml``,
-whole, as ``.ci/run`` started it on a clean clone on 2026-12-20.
+as built and the test or run that covers each one. The findings B-1 to B-3
+of the review of the comparator budget change and R-1 to R-8 of the review
+of the first circuit follow. Runs are named by the command that made them.
+"CI run" means ``signoff run signoff/nestic.toml``, whole, as ``.ci/run``
+started it on a clean clone at commit cbc3599 on 2026-12-20, with the channel
+simulated as its Magic extraction.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +31,7 @@ whole, as ``.ci/run`` started it on a clean clone on 2026-12-20.
        (``drop_mv``). The bench gives no figure when the drop is under
        100 mV.
      - ``reset_rejection`` at every corner and both currents in the CI run
-       prints ``drop_mv`` (128 to 129 mV). Tcl tests ``drop-1`` (two equal
+       prints ``drop_mv`` (127 to 129 mV). Tcl tests ``drop-1`` (two equal
        levels fail), ``drop-3`` and ``drop-4`` in ``tests/measure.test``.
    * - DR-2
      - At ss_0c_1v62 the reset level with 10 nA flowing fell below
@@ -42,7 +45,7 @@ whole, as ``.ci/run`` started it on a clean clone on 2026-12-20.
        when ``early`` is set or a crossing is missing.
      - ``reset_rejection`` at ss_0c_1v62 prints ``pd_reset_nominal_v``,
        ``pd_reset_lowered_v``, ``first_trip_lowered_ns`` and ``early_lowered``
-       (0.881 V, 0.753 V, 1195 ns and 0 at 10 nA in the CI run). Icarus cases "trip one clock after rst falls" and
+       (0.882 V, 0.754 V, 1263 ns and 0 at 10 nA in the CI run, ``early`` now read from the raw file). Icarus cases "trip one clock after rst falls" and
        "trip before arming" in ``tests/cases/sequencer_tb.sv``.
    * - DR-3
      - The 1 nA transients ended before the second trip at ff_70c_1v98, and
@@ -54,7 +57,7 @@ whole, as ``.ci/run`` started it on a clean clone on 2026-12-20.
        extractor, which fails on a missing crossing, and no figure is given
        without both trips and ``done``.
      - ``reset_rejection`` and ``linearity`` at ff_70c_1v98, 1 nA, show both
-       trips and ``done`` (interval 26.03 us in the CI run). Tcl tests ``crossings-6``,
+       trips and ``done`` (interval 28.19 us in the CI run). Tcl tests ``crossings-6``,
        ``crossings-7`` and ``missing-1``.
    * - DR-4
      - With the pair's n-well on the tail, the reference switch coupled the
@@ -66,26 +69,28 @@ whole, as ``.ci/run`` started it on a clean clone on 2026-12-20.
      - The pair's channel charge alone was estimated above the kickback
        limit on a 32 fF node.
      - high
-     - ``pd_cap`` (MIM 3.4 x 3.4 um, about 25 fF) and the pair's gate bring
-       the node to about 70 fF. The pair is L = 0.5 um, which the noise row
-       needed for headroom. The measured step is well
-       under the 8 mV budget, so no compensating capacitor is fitted.
-     - ``kickback`` at every corner in the CI run (``switch_mv`` 0.24 to
-       0.48 mV).
+     - ``pd_cap`` (MIM 2 x 2 um, about 9 fF) and the 20/1 pair's gate bring
+       the node to about 70 fF. The pair's length of 1 um was set by
+       headroom and noise (R-1, R-2). The measured step is under the 8 mV
+       budget, so no compensating capacitor is fitted.
+     - ``kickback`` at every corner in the CI run (``switch_mv`` 3.1 to
+       4.4 mV on the extracted channel).
    * - DR-6
      - The pair fell into triode at the 0.2 V trip when the mirror diode
        sat near 0.8 V.
      - high
-     - nfet_01v8_lvt mirror with short L in moderate inversion, pair n-well
+     - nfet_01v8_lvt mirror with short L in weak inversion, pair n-well
        on vdd, checked against ``V_diode <= 0.2 V + Vsg - Vdsat - 50 mV``.
-     - ``make preamp-dc`` runs ``preamp_dc`` at the three corners and prints
-       each pair device's Vsd and Vdsat and the output swing.
+     - ``preamp_headroom`` at every corner in the CI run, and ``make
+       preamp-dc``, which prints the pd-side device's Vsd and Vdsat and the
+       output swing at the four corners (see R-1).
    * - DR-7
      - The noise budget did not close with a 1 uA tail.
      - high
-     - The tail is 3.2 uA, not the planned 1.4 uA, which read 0.76 to
-       0.91 mV. See the review of the budget change below. The CI run reads
-       0.50 to 0.60 mV at the three corners.
+     - The tail is 3.67 uA, not the planned 1.4 uA, which read 0.76 to
+       0.91 mV. See the review of the budget change and R-2 below. The CI
+       run reads 0.42 to 0.57 mV at the four corners on the extracted
+       channel.
      - ``noise`` at both references and every corner in the CI run prints
        the integrated figure and the densities at 1, 10 and 100 MHz, with
        the source on ``pd`` and the differential cross-check.
@@ -103,8 +108,9 @@ whole, as ``.ci/run`` started it on a clean clone on 2026-12-20.
      - medium
      - The cascode gate comes from an uncascoded device on the input gate.
      - ``startup`` at every corner in the CI run prints ``settle_us``, and
-       the same deck starts once from the zero state set by ``.nodeset``
-       (``settle_nodeset_us``).
+       the same deck starts once from the zero-current state with ``uic``
+       (``settle_zero_state_us``), since a ``.nodeset`` left ngspice in the
+       normal state (R-6).
    * - DR-10
      - The spread budget did not reach the 0.5% goal.
      - low
@@ -125,10 +131,14 @@ whole, as ``.ci/run`` started it on a clean clone on 2026-12-20.
        onto ``pd`` (``comp`` falls 1.8 V, 0.35 fF gives 10.5 mV) was never
        extracted.
      - high
-     - Not built yet. The layout must assemble and route the analog
-       channel, extract it with coupling capacitance and run the extracted
-       rows on that netlist.
-     - On ``signoff/pending`` (``layout_channel``).
+     - ``layout/channel.tcl`` assembles and routes the channel by hand with
+       ``pd`` on 4.5 um of metal1 between vss lines. The channel is
+       extracted with coupling capacitance and every channel bench
+       simulates that netlist. ``pd`` couples 0.42 fF to ``vsel``, almost
+       all inside the preamp, and nothing measurable to ``comp``.
+     - Every channel row in the CI run, and the planted fault
+       ``comp_beside_pd`` (``comp`` run beside ``pd``), which
+       ``kickback_trip`` catches at every corner.
    * - C-3
      - A compensating capacitor from ``sel_b`` adds to the kick at the
        reference switch, since ``sel_b`` falls as ``pd`` is pulled down.
@@ -176,7 +186,7 @@ range and the kickback sound.
      - The supply now ramps in 1 us and ``settle_us`` runs from the start
        of the ramp, so the figure measures the bias and not the ramp (R-6
        below).
-     - ``startup`` at every corner in the CI run ({startup}).
+     - ``startup`` at every corner in the CI run (``settle_us`` 2.5 to 3.2 us, ``settle_zero_state_us`` 1.8 to 2.9 us).
    * - B-2
      - Noise exceeds 0.6 mV at 70 C and 1.62 V: 0.628 mV at ff and 0.2 V,
        0.606 mV at tt, 0.607 mV at ss. The pair's threshold falls with the
@@ -185,7 +195,7 @@ range and the kickback sound.
      - high
      - The comparator was resized for headroom and noise together (R-1 and
        R-2 below). The row now runs at 70 C and 1.62 V at every corner.
-     - ``noise_hot_low_supply`` in the CI run ({noise_hot_low_supply}).
+     - ``noise_hot_low_supply`` in the CI run (0.52 to 0.57 mV, worst at fs_70c_1v62).
    * - B-3
      - At the kit's fs process corner the pd-side pair device leaves
        saturation at 0.2 V (Vsd - Vdsat of -16 mV at 70 C and 1.98 V), the
@@ -221,7 +231,7 @@ and crossings. Its findings and the fix as built:
        ``V_diode <= 0.2 V + Vsg - Vdsat - 50 mV`` holds at every corner and
        crossing.
      - Rows ``preamp_headroom`` and ``preamp_headroom_hot_low_supply`` in
-       the CI run ({preamp_headroom}), the preamp's own row
+       the CI run (57 mV at fs_70c_1v62, 179 to 339 mV elsewhere), the preamp's own row
        ``pair_headroom`` on its drawn layout, and ``doc/cross_corners.rst``.
    * - R-2
      - The noise row had no margin (0.596 mV at ff_70c_1v98) and missed at
@@ -232,7 +242,7 @@ and crossings. Its findings and the fix as built:
        matched units throughout the bias so the tail holds across corners.
        The per-device breakdown at the worst case is in the design notes.
      - ``noise`` and ``noise_hot_low_supply`` at every corner on the
-       extracted channel in the CI run ({noise}), and ``noise`` in the
+       extracted channel in the CI run (0.42 to 0.57 mV, 0.53 mV at ff_70c_1v98), and ``noise`` in the
        channel's own configuration.
    * - R-3
      - A comparator stuck low after the reference switch gave ``done`` with
@@ -268,7 +278,7 @@ and crossings. Its findings and the fix as built:
        ramp. The deck also starts from the zero-current state with ``uic``
        and ``.ic`` and prints ``settle_zero_state_us``, and prints
        ``settle_slow_ramp_us`` after a 10 us ramp.
-     - ``startup`` at every corner in the CI run ({startup}).
+     - ``startup`` at every corner in the CI run (``settle_us`` 2.5 to 3.2 us, ``settle_zero_state_us`` 1.8 to 2.9 us).
    * - R-7
      - The reset-rejection post script printed ``early`` as a literal 0,
        and the DR-2 row above cited it as a result.
@@ -284,4 +294,4 @@ and crossings. Its findings and the fix as built:
      - The reference half enters after the line, so the cross-check sees
        the comparator alone.
      - ``differential_input_mv_rms`` beside ``input_mv_rms`` in ``noise``
-       ({differential}).
+       (7 to 9% above ``input_mv_rms`` in the CI run).

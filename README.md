@@ -24,39 +24,119 @@ both trip times, so they cancel in the interval, which is
                                              (SystemVerilog in d_cosim)     clk, rst through buf_1
 ```
 
-![A conversion at 10 nA, tt_27c_1v80, from the schematic](doc/conversion.png)
+![A conversion at 10 nA, tt_27c_1v80, on the extracted channel](doc/conversion.png)
 
-The waveform is one conversion at 10 nA at tt_27c_1v80, made by `make plot`
-(`scripts/plot_conversion.tcl` draws it from that run's raw file). `comp`
-falls at the 0.6 V trip, the sequencer raises `sel` and the comparator moves
-to 0.2 V, `comp` falls again at the second trip and `done` holds the count.
+The waveform is one conversion at 10 nA at tt_27c_1v80 on the extracted
+channel, made by `make plot` (`scripts/plot_conversion.tcl` draws it from that
+run's raw file). `comp` falls at the 0.6 V trip, the sequencer raises `sel`
+and the comparator moves to 0.2 V, `comp` falls again at the second trip and
+`done` holds the count.
+
+![The drawn analog channel](doc/channel_layout.png)
+
+The analog channel is drawn in Magic from the kit's own device generators
+(`make layout`, picture by `make layout-png`). It is 60.0 x 52.1 um
+(3125 um2). The preamp sits in the middle, with the reset switch and node
+capacitor on its left at `inp`, the reference selector below them at `inn`,
+the gain stage on its right at `out` and the bias above the gain stage.
 
 ## Results
 
-All figures come from the schematic, in the CI run of 2026-12-20 (`.ci/run`
-on a clean clone, whose `signoff run signoff/nestic.toml` ended SIGNOFF OPEN).
-No leaf is drawn yet, so no figure comes from an extracted layout, and the
-model does not exist yet. The noise figures are estimates from `.noise`, since
-ngspice has no periodic noise analysis.
+All figures come from the CI run of 2026-12-20: `.ci/run` on a clean clone
+of commit cbc3599 with an empty HOME. It passed the 181 Tcl tests, each of
+the seven drawn-cell configurations ended SIGNOFF PASS, and
+`signoff run signoff/nestic.toml` ended SIGNOFF OPEN, because the parts that
+are not built yet fail and stand on `signoff/pending`. The whole run took
+11 minutes on 8 cores. Later commits moved shared helpers of the layout
+scripts into `layout/common/` (every layer of every cell was checked equal
+before and after by a KLayout XOR) and changed documents only.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Conversion at typical, count against interval | 1 LSB | 0.012 LSB | tt_27c_1v80 | met |
-| Conversion at every corner | 1 LSB | 0.34 LSB | ss_0c_1v62 | met |
-| Spread at 10 nA, sigma over mean, 30 samples | 1.5% | 0.14% | ff_70c_1v98 | met (stretch goal 0.5% met) |
-| Spread of the single-reference interval, for comparison | none | 5.1% | ss_0c_1v62 | measured |
-| Reset rejection, 1 nA and 10 nA | 1% | 0.0014% | tt_27c_1v80, 10 nA | met |
-| Kickback at the first trip | 10 mV | 0.006 mV | ss_0c_1v62 | met |
-| Kickback at the reference switch | 10 mV | 0.48 mV | ff_70c_1v98 | met |
-| Linearity, 1 nA to 10 nA | 3% | 0.08% | ff_70c_1v98 | met |
-| Comparator noise, 10 kHz to 100 MHz, at 0.6 V and 0.2 V | 0.6 mV | 0.596 mV | ff_70c_1v98, 0.2 V | met |
-| Power, analog supply with the bias current | 10 uW | 8.99 uW | tt_27c_1v80 | met |
-| Start-up of the preamp tail current | 10 us | 10.06 us | ff_70c_1v98 | missed, pending |
-| Noise at ff, 70 C and 1.62 V (our own row) | 0.6 mV | 0.628 mV | ff_70c_1v98 at 1.62 V, 0.2 V | missed, pending |
-| Model agreement, dynamic range, logic bench, reset test, flow | | | | not built, pending |
+Every row of the specification that is built is judged on the extracted
+channel: each bench that instantiates the channel (conversion, mismatch,
+reset rejection, kickback, linearity, power, noise) simulates the channel as
+Magic extracts it, with the coupling capacitance of its routes, and
+`preamp_dc`, `startup` and `bias_step` simulate the drawn leaves' own
+extractions. The kit's buffer cells at the logic crossings are the kit's
+SPICE. The run folders' `cells.spice` name each netlist ("channel, extracted
+by Magic"). Note that `signoff` labels the rows of the `models`
+configuration "on the schematic" all the same, while the channel's own
+`analog` configuration labels the same netlist "on the layout". The noise
+figures are estimates from `.noise`, since ngspice has no periodic noise
+analysis. Figures are worst cases over the corner's runs; a row met with
+under 10% to spare is called thin.
 
-Every open item and its reason is in `signoff/pending`. The run's whole table
-is written to `build/signoff/nestic/spec/table.md`.
+| Row | Limit | tt_27c_1v80 | ss_0c_1v62 | ff_70c_1v98 | fs_70c_1v62 | Status |
+|---|---|---|---|---|---|---|
+| Conversion at typical, count against interval | 1 LSB | 0.067 LSB |  |  |  | met |
+| Conversion at every corner | 1 LSB | 0.067 LSB | 0.045 LSB | 0.157 LSB | 0.145 LSB | met |
+| Spread at 10 nA, sigma over mean, 30 samples | 1.5% | 0.09% | 0.10% | 0.08% | 0.27% | met |
+| Spread, stretch goal | 0.5% | 0.09% | 0.10% | 0.08% | 0.27% | met (stretch) |
+| Spread of the single-reference interval, for comparison | none | 1.32% | 2.21% | 0.92% | 2.00% | measured |
+| Reset rejection, 1 nA and 10 nA | 1 % | 0.00023 % | 0.00067 % | 0.00043 % | 0.0015 % | met |
+| Kickback at the first trip | 10 mV | 0.066 mV | 0.055 mV | 0.072 mV | 0.071 mV | met |
+| Kickback at the reference switch | 10 mV | 3.59 mV | 3.10 mV | 4.33 mV | 4.44 mV | met |
+| Linearity, 1 nA to 10 nA | 3 % | 0.082 % | 0.079 % | 0.097 % | 0.103 % | met |
+| Comparator noise, 10 kHz to 100 MHz, at 0.6 V and 0.2 V | 0.6 mV | 0.470 mV | 0.440 mV | 0.530 mV | 0.570 mV | met, thin (5% to spare) |
+| Power, analog supply with the bias current | 10 uW | 9.60 uW |  |  |  | met, thin (4% to spare) |
+| Start-up of the preamp tail current | 10 us | 2.84 us | 3.20 us | 2.51 us | 2.84 us | met |
+| Noise at 70 C and 1.62 V (our own row) | 0.6 mV | 0.543 mV | 0.542 mV | 0.548 mV | 0.570 mV | met, thin (5% to spare) |
+| Pair headroom at the 0.2 V trip (our own row) | at least 50 mV | 293 mV | 339 mV | 230 mV | 57.2 mV | met |
+| Pair headroom at 70 C and 1.62 V (our own row) | at least 50 mV | 223 mV | 268 mV | 179 mV | 57.2 mV | met |
+| Bias loop overshoot after a 10% step (our own row) | 20 % | 0 % | 0 % | 0 % | 0 % | met |
+| Bias loop settling to 1% (our own row) | 2000 ns | 663 ns | 644 ns | 710 ns | 722 ns | met |
+| Model agreement, dynamic range, logic bench, reset test, flow | | | | | | not built, pending |
+
+The spread rows use the combined device models that `signoff` loads, whose
+MIM mismatch term (0.47% times the square root of 1 um2 over the plate area)
+is 0.24% of the 2 x 2 um plate, or 0.03% of the 70 fF node. The stock
+`cap_mim_m3_1` model of the kit (2.8% over the square root of the plate
+area in um2) gives 1.4% of the plate, about 0.13 fF or 0.18% of the node. As
+an estimate that is not simulated, the root sum of squares of that term and
+the worst simulated spread (0.27% at fs_70c_1v62) is 0.33%, still inside the
+0.5% goal. The bench photodiode's own 30 fF does not vary. Each mismatch
+sample also prints its trip offsets and delays; the offsets (about 5 mV
+sigma) cancel in the interval, while the single-reference interval, which
+keeps them, spreads by up to 2.2%.
+
+At the reference switch `pd` dips by 15 to 25 mV within 30 ns
+(`switch_peak_signed_mv`, printed with no limit) and recovers during the
+blanking, long before the second trip. The step that the kickback row
+judges, between lines fitted before the switch and 30 to 50 ns after it, is
+3.1 to 4.4 mV. It is larger than on the schematic (1.8 mV) because the
+interdigitated gate straps inside the preamp couple 0.42 fF from `vsel`
+onto `pd`. The printed slope change after the switch (11 to 18%) is taken
+while `pd` is still recovering.
+
+Each drawn leaf and the assembled channel has its own configuration of kind
+`analog`, which runs DRC (the kit's KLayout deck and Magic's full rules),
+LVS and extraction, and holds one or two rows on that cell alone at the same
+four corners. All seven ended SIGNOFF PASS in the same CI run:
+
+| Configuration | Row | Limit | Worst (corner) | DRC, LVS | Status |
+|---|---|---|---|---|---|
+| `reset_switch` | `reset_level` | at least 0.8 V | 0.881 V (ss_0c_1v62) | pass, pass | met, SIGNOFF PASS |
+| `reset_switch` | `off_leakage` | at most 100 fA | 70.5 fA (fs_70c_1v62) | pass, pass | met, SIGNOFF PASS |
+| `pd_cap` | `plate_capacitance` | 7 to 13.5 fF | 8.2 fF (ff_70c_1v98) | pass, pass | met, SIGNOFF PASS |
+| `ref_select` | `reference_settling` | at most 40 ns | 22.2 ns (ss_0c_1v62) | pass, pass | met, SIGNOFF PASS |
+| `preamp` | `pair_headroom` | at least 50 mV | 57.7 mV (fs_70c_1v62) | pass, pass | met, SIGNOFF PASS |
+| `preamp` | `preamp_gain` | at least 5 | 7.28 (fs_70c_1v62) | pass, pass | met, SIGNOFF PASS |
+| `gain_stage` | `threshold_offset` | -50 to 50 mV | 21.3 mV (fs_70c_1v62) | pass, pass | met, SIGNOFF PASS |
+| `bias` | `vbp_leg_current` | 158 to 175 nA | 168 nA (ff_70c_1v98) | pass, pass | met, SIGNOFF PASS |
+| `channel` | `noise` | at most 0.6 mV | 0.57 mV (fs_70c_1v62 vref=0.2) | pass, pass | met, SIGNOFF PASS |
+
+Each block's shortest bench was also run once at the crossings of the
+ranges (tt, ff, sf and fs at 70 C and 1.62 V, sf and fs at 0 C and 1.62 V,
+and passives against transistors), outside CI, by `make cross-corners`.
+Every row met there, and the record is `doc/cross_corners.rst`.
+
+Open items, all on `signoff/pending`:
+
+- the real-number model with its agreement row and its dynamic-range stretch
+  row, the sequencer's self-checking bench and reset test, and the stock
+  OpenROAD flow with its four slack rows and its route row are not built
+- the planted logic fault and the second circuit fault (one that moves a
+  figure of the model) are not built
+- the datasheet is not written
 
 ## Blocks
 
@@ -68,12 +148,46 @@ crossings to the analog side.
 | Block | Ports | Devices |
 |---|---|---|
 | `reset_switch` | vdd pd rst vss | nfet_01v8 0.42/4 source follower from vdd |
-| `pd_cap` | pd vss | cap_mim_m3_1 3.4 x 3.4 um, about 25 fF |
-| `preamp` | vdd vss inp inn out vbp | pfet_01v8_lvt pair 16/0.5 (n-well on vdd), nfet_01v8_lvt mirror 2/0.35, pfet tail 57/2 at 3.2 uA |
-| `gain_stage` | vdd vss in out vbp | nfet_01v8_lvt common source 1.4/0.25 with a 0.33 uA pfet load from a filtered vbp, then an inverter |
+| `pd_cap` | pd vss | cap_mim_m3_1 2 x 2 um, about 9 fF |
+| `preamp` | vdd vss inp inn out vbp | pfet_01v8_lvt pair 20/1 in four fingers each (n-well on vdd), nfet_01v8_lvt mirror 12/0.35 with 11.7 kOhm of res_high_po in each source, pfet tail of 22 units of 3/2 at 3.67 uA |
+| `gain_stage` | vdd vss in out vbp | nfet_01v8_lvt common source 1.4/0.25 with a 0.33 uA pfet load (two 3/2 units) from a filtered vbp, then an inverter |
 | `ref_select` | vdd vss vref1 vref2 sel out | two CMOS transmission gates 0.84/0.15 with half-size dummies, local inverter for `sel_b` |
-| `bias` | vdd vss ibias vbp | low-voltage cascode nfet mirror (lvt cascodes) from the 1 uA bench current, cascode gate from an uncascoded device on the input gate, 0.33 uA pfet leg for vbp |
-| `sequencer` | clk rst comp sel done early count[23:0] | two-flop synchronisers, arming during `rst`, 24-bit saturating counter (`rtl/`) |
+| `bias` | vdd vss ibias vbp | low-voltage cascode nfet mirror of 2/2 units (lvt cascodes) from the 1 uA bench current, cascode gate from an uncascoded device on the input gate, 0.167 uA pfet 3/2 leg for vbp |
+| `sequencer` | clk rst comp sel done early stuck count[23:0] | two-flop synchronisers, arming during `rst`, recovery check after blanking, 24-bit saturating counter (`rtl/`) |
+
+## Layout
+
+Each leaf is one Magic Tcl script in `layout/`, which places the kit's
+generators and draws its own wires. The helpers in `layout/common/` open and
+write a cell and paint boxes in um, and place a generated device at a known
+corner of its guard ring. Matching:
+
+- the preamp pair is one 10-finger device in the order dummy, A A, B B, B B,
+  A A, dummy, and the mirror is six pieces in the order dummy, A, B, B, A,
+  dummy, since each side has its own source resistor
+- the mirror's source resistors are one four-strip device (dummy, R1, R2,
+  dummy)
+- the bias input and output units are one array (dummy, three inputs,
+  output, three inputs, dummy), and the cascodes likewise
+- the transmission gates sit beside their dummies, mirrored about the
+  output
+
+`layout/channel.tcl` places the six leaves and draws every route by hand.
+`pd` is 4.5 um of metal1 from the capacitor's via stack past the reset
+switch's source into `inp`, with a vss line on each side. The extraction
+gives `pd` 0.42 fF to `vsel` (almost all inside the preamp, between the
+interdigitated gate straps), 0.09 fF to `rst`, 0.07 fF to the preamp output
+and no coupling to `comp`, `sel` or `sel_b` above 0.002 fF.
+
+| Cell | Area (um2) | Wiring (fF) |
+|---|---|---|
+| `reset_switch` | 12 | 1.9 |
+| `pd_cap` | 11 | 0.7 |
+| `ref_select` | 60 | 16.1 |
+| `preamp` | 774 | 113.3 |
+| `gain_stage` | 157 | 27.8 |
+| `bias` | 403 | 54.3 |
+| `channel` | 3125 | 233.5 |
 
 ## Conversion sequence
 
@@ -83,12 +197,18 @@ crossings to the analog side.
 - The first synchronised trip starts the counter and raises `sel`. The
   comparator is blanked for four clocks counted at the comparator from the
   clock where `sel` rises, which is six clocks at the synchroniser output.
+- After blanking the sequencer waits for a synchronised high `comp` before
+  it accepts the second trip.
 - The second synchronised trip stops the counter and raises `done`. The count
   holds until the next `rst` and saturates at all ones.
 - A trip before arming sets `early` and nothing is counted.
+- If `comp` is not seen high within eight clocks after blanking (240 ns
+  after `sel` rises), `stuck` is set, `done` never rises, and the count holds
+  the 14 clocks from the first trip to the flag until the next `rst`.
 
 Both trips pass the same synchroniser, so its latency cancels and the count
-lies within one clock of the crossing-time interval.
+lies within one clock of the crossing-time interval. The shortest interval
+that can be measured is eight clocks (160 ns).
 
 ## Running it
 
@@ -99,18 +219,26 @@ The project needs these tools, all present on the `chip` machine image:
   SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on
   `signoff/pending`.
 - ngspice 45 with d_cosim, Verilator (through `ngspice vlnggen`), Icarus
-  Verilog, xschem, and the sky130A PDK under `$PDK_ROOT`.
-- Tcl 8.6 with tcltest, and gnuplot for `make plot`.
+  Verilog, xschem, Magic, Netgen, KLayout and the sky130A PDK under
+  `$PDK_ROOT`.
+- Tcl 8.6 with tcltest (Debian's `tcl` package), and gnuplot for `make plot`.
 
 Two commands set up and run everything on a fresh machine:
 
 ```
 make conversion   # builds, then simulates one conversion at 10 nA, tt_27c_1v80, and prints its figures
-make test         # builds, then runs the Tcl tests and signoff run signoff/nestic.toml
+make test         # builds, then runs the Tcl tests and signoff run on every configuration in signoff/
 ```
 
-`make preamp-dc` prints the pair's headroom around both trip points at the
-three corners. `.ci/run` installs what it uses and runs `make test`.
+Outside CI:
+
+- `make preamp-dc` prints the pair's headroom around both trip points at the
+  four corners.
+- `make cross-corners` runs each block's shortest bench at the crossings of
+  the ranges and writes `doc/cross_corners.rst`.
+- `make plot` and `make layout-png` redraw the two pictures above.
+
+`.ci/run` installs what it uses and runs `make test`.
 
 ## Files
 
@@ -118,9 +246,11 @@ three corners. `.ci/run` installs what it uses and runs `make test`.
 |---|---|
 | `xschem/` | leaf schematics and symbols |
 | `spice/` | comparator, channel and sequencer crossings |
+| `layout/` | Magic Tcl script of each leaf and of the channel, and their shared helpers |
 | `rtl/` | sequencer, counter and synchroniser, and the d_cosim wrapper |
 | `benches/` | ngspice decks and their Tcl post scripts |
-| `scripts/` | raw-file reader, measurements and the waveform plot |
+| `scripts/` | raw-file reader, measurements, the waveform and layout pictures, the cross-corner record |
 | `tests/` | tcltest files, the Icarus sequencer testbench, planted faults |
-| `signoff/` | configuration, locked limits and the pending list |
-| `doc/` | design review table and design notes |
+| `signoff/` | configurations, locked limits and the pending list |
+| `crossings/` | configurations that add the crossings of the ranges, for `make cross-corners` |
+| `doc/` | design review table, design notes, cross-corner record, pictures |
