@@ -124,6 +124,18 @@ four corners. All seven ended SIGNOFF PASS in the same CI run:
 | `bias` | `vbp_leg_current` | 158 to 175 nA | 168 nA (ff_70c_1v98) | pass, pass | met, SIGNOFF PASS |
 | `channel` | `noise` | at most 0.6 mV | 0.57 mV (fs_70c_1v62 vref=0.2) | pass, pass | met, SIGNOFF PASS |
 
+Planted faults, each a patch applied to a copy of the project by the
+`faults` check:
+
+| Fault | Where | Caught by, in the CI run |
+|---|---|---|
+| `comp_beside_pd`: `comp` routed on metal1 beside the unshielded `pd` run | `layout/channel.tcl` | `kickback_trip`, 11.1 to 13.5 mV at the four corners against 10 mV |
+| `swapped_comparator_inputs`: `pd` and `vsel` exchanged at the comparator | `spice/channel.spice` | LVS of the channel configuration |
+
+The swapped inputs were first caught by `conversion_typical`. Now that every
+channel bench simulates the extracted channel, a slip in the channel's
+netlist no longer reaches a simulation, and LVS is the check that guards it.
+
 Each block's shortest bench was also run once at the crossings of the
 ranges (tt, ff, sf and fs at 70 C and 1.62 V, sf and fs at 0 C and 1.62 V,
 and passives against transistors), outside CI, by `make cross-corners`.
