@@ -259,7 +259,8 @@ A comparator still low after the reference switch was read as the second
 trip once blanking ended, which gave ``done`` with a count of about seven
 and no flag. The sequencer now waits after blanking for a synchronised high
 ``comp`` before it accepts the second trip. If ``comp`` is not seen high
-within eight clocks (240 ns after ``sel`` rises), it sets ``stuck``, holds
+within eight clocks (samples up to 240 ns after ``sel`` rises), it sets
+``stuck`` 280 ns after ``sel``, holds
 the count at the 14 clocks from the first trip to the flag, and never
 raises ``done``. The comparator is back high 0.5 to 1.3 ns after ``sel`` at
 every corner in ``conversion``, so the bound has a wide margin. The

@@ -17,8 +17,10 @@ module sequencer #(
 
   // The comparator is back high within 2 ns of sel at every corner, since
   // pd starts 0.4 V above the new reference. Eight clocks after blanking
-  // (240 ns from sel) leave a wide margin for a slower comparator and still
-  // flag a dead one long before the shortest interval at 10 nA.
+  // take comp samples up to 240 ns after sel, and stuck rises two clocks
+  // later (280 ns after sel), long before the shortest interval at 10 nA.
+  // A photocurrent above about 190 nA crosses both references within
+  // 150 ns, so its second trip falls inside this window and also sets stuck.
   localparam int RECOVERY_CLOCKS = 8;
 
   typedef enum logic [2:0] {

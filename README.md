@@ -214,9 +214,12 @@ and no coupling to `comp`, `sel` or `sel_b` above 0.002 fF.
 - The second synchronised trip stops the counter and raises `done`. The count
   holds until the next `rst` and saturates at all ones.
 - A trip before arming sets `early` and nothing is counted.
-- If `comp` is not seen high within eight clocks after blanking (240 ns
-  after `sel` rises), `stuck` is set, `done` never rises, and the count holds
-  the 14 clocks from the first trip to the flag until the next `rst`.
+- If `comp` is not seen high within eight clocks after blanking (samples
+  up to 240 ns after `sel` rises), `stuck` is set 280 ns after `sel`, `done`
+  never rises, and the count holds the 14 clocks from the first trip to the
+  flag until the next `rst`. A photocurrent above about 190 nA, far above
+  the specified 10 nA, crosses both references within 150 ns and also sets
+  `stuck`, so the flag means a comparator fault or light over the range.
 
 Both trips pass the same synchroniser, so its latency cancels and the count
 lies within one clock of the crossing-time interval. The shortest interval
