@@ -169,7 +169,10 @@ mostly off between the trips and its gate then sees the n-well. With the
 at ss_0c_1v62, which is 88 and 95 fF. On a copy of the channel with a
 2 x 2 um plate the same benches give 70, 74, 67 and 70 fF at tt, ss, ff and
 fs, and ``kickback`` reads at most 2.4 mV at the reference switch. The dark
-interval at 74 fF is 297 ms, inside the counter's 335 ms.
+interval at 74 fF is 297 ms, inside the counter's 335 ms. On the extracted
+channel the node is larger, 74 fF at tt_27c_1v80 and 79 fF at ss_0c_1v62
+from the 10 nA intervals of the CI run, so the dark interval reaches 312 ms,
+7% inside the counter's range. The counter overflows only above 84 fF.
 
 Bias ratio across corners
 -------------------------

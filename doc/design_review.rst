@@ -5,8 +5,9 @@ The channel plan was reviewed before any design work by reviewers who had
 only the specification and the plan. Their findings DR-1 to DR-10 and the
 cases C-1 to C-4 of a second reading of the plan are kept here with the fix
 as built and the test or run that covers each one. The findings B-1 to B-3
-of the review of the comparator budget change and R-1 to R-8 of the review
-of the first circuit follow. Runs are named by the command that made them.
+of the review of the comparator budget change, R-1 to R-8 of the review
+of the first circuit and L-1 and L-2 of the review of the corner and layout
+changes follow. Runs are named by the command that made them.
 "CI run" means ``signoff run signoff/nestic.toml``, whole, as ``.ci/run``
 started it on a clean clone at commit cbc3599 on 2026-12-20, with the channel
 simulated as its Magic extraction.
@@ -295,3 +296,70 @@ and crossings. Its findings and the fix as built:
        the comparator alone.
      - ``differential_input_mv_rms`` beside ``input_mv_rms`` in ``noise``
        (7 to 9% above ``input_mv_rms`` in the CI run).
+
+Review of the corner and layout changes
+---------------------------------------
+
+The changes made while the corners were closed and the channel was drawn
+(the comparator's new sizes and mirror resistors, the 22-unit tail and the
+bias units, the 2 x 2 um node capacitor, the sequencer's recovery state and
+``stuck`` output, the new start-up and bias-step benches, and the drawn
+channel) were reviewed in the same way. A reviewer who had only the
+specification, the plan and a list of these changes worked cases through
+them, with copies of the project's decks at the four corners and at seven
+crossings, on the extracted channel. A second reviewer, whose brief by a
+slip held the plan without the list of changes, reviewed the sequencer as
+written against the plan and found the same first fault. Neither found a
+fault of high or medium severity.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 7 26 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - L-1
+     - ``stuck`` also flags a bright pixel whose comparator works. Any
+       interval under eight clocks (a photocurrent above about 190 nA on
+       the 78 fF node) puts ``pd`` below ``vref2`` before the first
+       recovery sample, so the conversion ends in ``stuck`` with count 14,
+       exactly as a comparator stuck low. At 200 nA the real interval is
+       142 ns at tt_27c_1v80. At 150 nA the channel still converts (count
+       10, 0.40 LSB).
+     - low
+     - The specified range ends at 10 nA, where the interval is 2.8 us. The
+       RTL comment, the README and the design notes now say that ``stuck``
+       means a comparator fault or light over the range, so a readout
+       treats it as saturated bright. A separate check of a dead comparator
+       while ``rst`` is high is left to the row-level work.
+     - The reviewers' runs of ``conversion`` at 150 nA to 1 uA with a
+       longer transient, tt_27c_1v80 and ss_0c_1v62; Icarus case
+       ``stuck_low_after_switch``.
+   * - L-2
+     - The node is larger than the list of changes said (67 to 74 fF). The
+       10 nA and 1 nA intervals give 74 fF at tt_27c_1v80 and 78 to 79 fF
+       at ss_0c_1v62, so the dark interval at 100 fA reaches 312 ms against
+       the counter's 335.5 ms. Separately, the reset switch's ``pd``
+       diffusion leaks 70 fA to the substrate at 70 C (0.6 fA at 27 C), so
+       the node's dark floor is about 170 fA there, which the model must
+       carry.
+     - low
+     - No change to the circuit: the counter overflows only above 84 fF.
+       The figures are corrected in the README and the design notes, and
+       the model item on ``signoff/pending`` carries the diffusion leakage
+       with its temperature.
+     - ``conversion`` and ``linearity`` in the CI run; the reset switch's
+       ``off_leakage`` row (70.5 fA at fs_70c_1v62).
+
+Cases worked that did not fail include the pair headroom with resistors
+high at fs, 70 C, 1.62 V (54 mV against 50 mV), the tail's saturation at
+the 0.6 V trip, start-up at sf and 0 C (3.3 us), the gain-stage load at
+start-up, noise with resistors low (0.572 mV at fs_70c_1v62), reset
+rejection at fs and 0 C, the 1 nA transient length at ff_70c_1v98 (``done``
+at 83 us against 102 us), the comparator's recovery after ``sel`` (1.0 to
+1.4 ns), kickback at sf and 0 C and at ff with resistors high (4.0 mV), the
+spread at fs_70c_1v62 (0.27%), the sequencer edge by edge, the power sum and
+the CPU time of the CI run.

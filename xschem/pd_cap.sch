@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {MIM 2 x 2 um (about 9 fF). With the pair's gate the photodiode
-node is about 70 fF, which keeps the kickback steps under 8 mV and the
-dark-current interval (about 300 ms) inside the 24-bit counter's 335 ms.
+node is 74 to 79 fF, which keeps the kickback steps under 8 mV and the
+dark-current interval (312 ms at most) inside the 24-bit counter's 335 ms.
 Top plate (c0) on pd.} 60 -80 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -260 -160 0 0 {name=p1 lab=pd}
 C {devices/iopin.sym} -260 -130 0 0 {name=p2 lab=vss}

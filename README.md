@@ -6,7 +6,8 @@ discharges under its photocurrent past two references in turn, 0.6 V and then
 0.2 V, through one comparator. The channel counts the 50 MHz clock between the
 two trips. The reset level, its kTC noise and the comparator offset appear in
 both trip times, so they cancel in the interval, which is
-`C_node * 0.4 V / (I_ph + I_dark)`: about 2.8 us at 10 nA on the 70 fF node.
+`C_node * 0.4 V / (I_ph + I_dark)`: about 3 us at 10 nA on the node of 74 to
+79 fF.
 
 ```
   vrow --[row driver buf_2]-- rst --> [reset_switch] --+
@@ -88,11 +89,11 @@ under 10% to spare is called thin.
 
 The spread rows use the combined device models that `signoff` loads, whose
 MIM mismatch term (0.47% times the square root of 1 um2 over the plate area)
-is 0.24% of the 2 x 2 um plate, or 0.03% of the 70 fF node. The stock
+is 0.24% of the 2 x 2 um plate, or 0.03% of the 74 fF node. The stock
 `cap_mim_m3_1` model of the kit (2.8% over the square root of the plate
-area in um2) gives 1.4% of the plate, about 0.13 fF or 0.18% of the node. As
+area in um2) gives 1.4% of the plate, about 0.13 fF or 0.17% of the node. As
 an estimate that is not simulated, the root sum of squares of that term and
-the worst simulated spread (0.27% at fs_70c_1v62) is 0.33%, still inside the
+the worst simulated spread (0.27% at fs_70c_1v62) is 0.32%, still inside the
 0.5% goal. The bench photodiode's own 30 fF does not vary. Each mismatch
 sample also prints its trip offsets and delays; the offsets (about 5 mV
 sigma) cancel in the interval, while the single-reference interval, which
