@@ -50,7 +50,8 @@ the seven drawn-cell configurations ended SIGNOFF PASS, and
 are not built yet fail and stand on `signoff/pending`. The whole run took
 11 minutes on 8 cores. Later commits moved shared helpers of the layout
 scripts into `layout/common/` (every layer of every cell was checked equal
-before and after by a KLayout XOR) and changed documents only.
+before and after by a KLayout XOR) and changed comments and documents
+only.
 
 Every row of the specification that is built is judged on the extracted
 channel: each bench that instantiates the channel (conversion, mismatch,
