@@ -116,11 +116,11 @@ proc conversion::rejection {nominal lowered} {
     set high [dict get $nominal pd_reset]
     set low [dict get $lowered pd_reset]
     measure::Numbers [list $high $low]
-    if {$high - $low < $least_drop} {
+    if {[catch {measure::drop $high $low $least_drop} drop]} {
         error [format "no figure: pd at rst fall is %.1f mV lower in the lowered run, at least %.0f mV is needed" \
                    [expr {($high - $low) * 1e3}] [expr {$least_drop * 1e3}]]
     }
-    dict create drop [expr {$high - $low}] \
+    dict create drop $drop \
         shift_pct [shift_pct [dict get $nominal interval] [dict get $lowered interval]]
 }
 
@@ -158,12 +158,20 @@ proc conversion::kicks {time pd trip switch} {
     variable settle
     variable after
     variable switch_settle
+    set between [Between $trip $switch]
+    list [measure::step $time $pd $trip $guard $before $settle [expr {min($after, $between)}]] \
+         [measure::step $time $pd $switch $guard [expr {min($before, $between)}] $switch_settle $after]
+}
+
+# Time from the trip's settling to the guard before the switch, which bounds
+# the fit windows that lie between the two events.
+proc conversion::Between {trip switch} {
+    variable guard
+    variable settle
     if {$switch <= $trip} {
         error "no figure: sel rose before the first trip"
     }
-    set between [expr {$switch - $guard - $trip - $settle}]
-    list [measure::step $time $pd $trip $guard $before $settle [expr {min($after, $between)}]] \
-         [measure::step $time $pd $switch $guard [expr {min($before, $between)}] $switch_settle $after]
+    expr {$switch - $guard - $trip - $settle}
 }
 
 # Shape of pd around the reference switch against the line fitted before it:
@@ -172,14 +180,10 @@ proc conversion::kicks {time pd trip switch} {
 proc conversion::switch_shape {time pd trip switch} {
     variable guard
     variable before
-    variable settle
     variable after
     variable switch_settle
     variable excursion_window
-    if {$switch <= $trip} {
-        error "no figure: sel rose before the first trip"
-    }
-    set window [expr {min($before, $switch - $guard - $trip - $settle)}]
+    set window [expr {min($before, [Between $trip $switch])}]
     set peak [measure::excursion $time $pd $switch $guard $window $excursion_window]
     lassign [measure::slopes $time $pd $switch $guard $window $switch_settle $after] early late
     # A change of under 1 uV across the fit window is taken as no slope.
