@@ -22,8 +22,6 @@ proc read_log {path} {
             lappend rows $row $rest
         } elseif {[regexp {^(\S+) ([a-z]{2}_\d+c_\dv\d\d\S*)((?: \S+=\S+)*): (.*)$} $line -> bench corner at figures]} {
             lappend runs [list $corner [string trim $at] $figures]
-        } elseif {[string match "Not a sign-off*" $line]} {
-            lappend other $line
         } else {
             lappend other $line
         }
