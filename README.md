@@ -50,8 +50,10 @@ the seven drawn-cell configurations ended SIGNOFF PASS, and
 are not built yet fail and stand on `signoff/pending`. The whole run took
 11 minutes on 8 cores. Later commits moved shared helpers of the layout
 scripts into `layout/common/` (every layer of every cell was checked equal
-before and after by a KLayout XOR) and changed comments and documents
-only.
+before and after by a KLayout XOR), let the measurement procedures and the
+start-up and bias-step decks share code they had repeated, and changed
+comments and documents. A last `.ci/run` on a clean clone of the final
+commit gave the same values in every configuration's `values.csv`.
 
 Every row of the specification that is built is judged on the extracted
 channel: each bench that instantiates the channel (conversion, mismatch,
