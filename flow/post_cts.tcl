@@ -1,0 +1,9 @@
+# Port budgets follow the built tree only once the SDC is read again.
+set ::clock_tree_built 1
+source $::env(SEQUENCER_SDC)
+
+repair_timing_helper
+
+source [file join [file dirname [info script]] padding.tcl]
+detailed_placement
+check_placement -verbose
