@@ -69,6 +69,9 @@ noise v(comp) vin dec 50 10k 100meg
 let total = inoise_total*1e3
 set total_text = "$&total"
 setplot previous
+* Spectrum for the datasheet, in the run folder. The redirect keeps the
+* notice of write out of the log.
+write noise_vref_{$vref_text}.raw inoise_spectrum > /dev/null
 let density = inoise_spectrum*1e9
 let d1 = density[100]
 let d10 = density[150]
