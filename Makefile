@@ -6,7 +6,8 @@ CORNER ?= tt_27c_1v80
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic layout layout-png test conversion plot preamp-dc cross-corners clean
+.PHONY: all netlists logic layout layout-png test conversion plot preamp-dc cross-corners \
+	flow logic-reset model model-records noise-plot clean
 
 all: netlists logic layout
 
@@ -95,6 +96,46 @@ cross-corners: all
 	done
 	tclsh scripts/cross_corners.tcl "make cross-corners on $$(date -u +%F) at commit $$(git rev-parse --short HEAD)" \
 		$(CROSS_RUNS:%=build/cross/%.log) >doc/cross_corners.rst
+
+# LOGIC CHECKS
+flow:
+	tclsh flow/flow.tcl
+
+logic-reset:
+	tclsh benches/logic_reset.tcl
+
+# MODEL
+model: all
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model
+
+# Records too long for CI, at every corner, kept in doc/ whether they meet
+# their rows or not. The plots are made from the typical corner's runs.
+MODEL_CORNERS := tt_27c_1v80,ss_0c_1v62,ff_70c_1v98,fs_70c_1v62
+MODEL_RECORDS := model_transfer model_spread
+
+model-records: all
+	@mkdir -p build/records build/plots
+	@for bench in $(MODEL_RECORDS); do \
+		echo "signoff sim records/model.toml $$bench"; \
+		signoff sim records/model.toml $$bench -j 4 --corner $(MODEL_CORNERS) \
+			--out build/records/$$bench >build/records/model--$$bench.log 2>&1 || { cat build/records/model--$$bench.log; exit 1; }; \
+	done
+	tclsh scripts/model_records.tcl "make model-records on $$(date -u +%F) at commit $$(git rev-parse --short HEAD)" \
+		$(MODEL_RECORDS:%=build/records/model--%.log) >doc/model_records.rst
+	tclsh scripts/plot_transfer.tcl build/records/model_transfer/spec/model_transfer/tt_27c_1v80/model.log \
+		build/plots/transfer.png "Transfer from dark to 10 nA, model, tt_27c_1v80"
+	cp build/plots/transfer.png doc/transfer.png
+	tclsh scripts/plot_spread.tcl build/records/model_spread/spec/model_spread/tt_27c_1v80/model.log \
+		build/plots/spread.png "Thousand-pixel spread at 10 nA, model, tt_27c_1v80"
+	cp build/plots/spread.png doc/spread.png
+
+# DATASHEET PLOTS
+noise-plot: all
+	signoff sim $(CONFIG) noise --corner tt_27c_1v80 --out build/noise_plot
+	tclsh scripts/plot_noise.tcl build/noise_plot/spec/noise/tt_27c_1v80_vref_0.6/noise_vref_0.6.raw \
+		build/noise_plot/spec/noise/tt_27c_1v80_vref_0.2/noise_vref_0.2.raw \
+		build/noise_plot/noise_density.png "Comparator input-referred noise, tt_27c_1v80, extracted channel"
+	cp build/noise_plot/noise_density.png doc/noise_density.png
 
 clean:
 	rm -rf build
