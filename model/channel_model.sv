@@ -39,6 +39,7 @@ module channel_model #(
   real    slope;         // V/s, rate of fall of pd
   real    normal_draw;   // threshold noise of the armed trip, in sigmas
   logic   rise_pending;
+  logic   held;          // rst over the interval since the last update
   integer noise_seed, mismatch_seed;
   string  parameter_file;
   logic   ready = 1'b0;
@@ -226,11 +227,13 @@ module channel_model #(
     last_update = $realtime;
     reference = sel ? VREF2 : VREF1;
 
-    // Node: held during reset, else discharged at constant charge through the reference switch
-    if (rst)
+    // Node: held while rst was or is high, else discharged, at constant
+    // charge through the reference switch
+    if (rst || held)
       charge = node_charge(reset_level(photocurrent), reference);
     else
       charge -= discharge_current(pd) * elapsed;
+    held  = rst;
     vsel  = reference;
     pd    = node_voltage(charge, vsel);
     slope = rst ? 0.0 : discharge_current(pd) / node_capacitance(pd, vsel);
@@ -261,6 +264,7 @@ module channel_model #(
     reset_shift = 0.0;
     normal_draw = noise_normal();
     rise_pending = 1'b0;
+    held = rst;
     comp = 1'b1;
     last_update = 0.0;
     vsel = VREF1;
