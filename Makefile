@@ -121,7 +121,7 @@ model-records: all
 			--out build/records/$$bench >build/records/model--$$bench.log 2>&1 || { cat build/records/model--$$bench.log; exit 1; }; \
 	done
 	tclsh scripts/model_records.tcl "make model-records on $$(date -u +%F) at commit $$(git rev-parse --short HEAD)" \
-		$(MODEL_RECORDS:%=build/records/model--%.log) >doc/model_records.rst
+		$(MODEL_RECORDS:%=build/records/%) >doc/model_records.rst
 	tclsh scripts/plot_transfer.tcl build/records/model_transfer/spec/model_transfer/tt_27c_1v80/model.log \
 		build/plots/transfer.png "Transfer from dark to 10 nA, model, tt_27c_1v80"
 	cp build/plots/transfer.png doc/transfer.png

@@ -33,20 +33,23 @@ conversion::guard {
         spread {
             # Ten mismatch draws of the block runs give the sigmas, and a
             # thousand pixels are drawn from them in the model.
+            # The fixed pattern is taken with the comparator noise off, and
+            # one frame of the same pixels with it on.
             characterise::run $model_runs::directory -samples 10
-            set records [model_runs::model {{1000 1 1e-8}}]
-            set intervals {}
-            set singles {}
-            foreach record $records {
-                if {![dict get $record converted]} {
-                    error "no figure: pixel [dict get $record pixel] did not convert"
+            foreach {name log options} {{} model.log {+no_noise} _with_noise model_with_noise.log {}} {
+                set intervals {}
+                set singles {}
+                foreach record [model_runs::model {{1000 1 1e-8}} $log {*}$options] {
+                    if {![dict get $record converted]} {
+                        error "no figure: pixel [dict get $record pixel] did not convert"
+                    }
+                    lappend intervals [dict get $record interval]
+                    lappend singles [dict get $record first]
                 }
-                lappend intervals [dict get $record interval]
-                lappend singles [dict get $record first]
+                measure::figure pixels$name [llength $intervals]
+                measure::figure spread${name}_pct [expr {[model::spread $intervals] * 100}]
+                measure::figure single_spread${name}_pct [expr {[model::spread $singles] * 100}]
             }
-            measure::figure pixels [llength $intervals]
-            measure::figure spread_pct [expr {[model::spread $intervals] * 100}]
-            measure::figure single_spread_pct [expr {[model::spread $singles] * 100}]
         }
     }
 }

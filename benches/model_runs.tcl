@@ -31,8 +31,8 @@ proc model_runs::text {name} {
 
 # MODEL
 # Each run is "pixels conversions current"; pixels above zero draws a new
-# mismatch for each pixel.
-proc model_runs::model {runs {log model.log}} {
+# mismatch for each pixel. Further arguments are plusargs of the model.
+proc model_runs::model {runs {log model.log} args} {
     variable directory
     variable sources
     set channel [open [file join $directory runs.txt] w]
@@ -40,7 +40,7 @@ proc model_runs::model {runs {log model.log}} {
     close $channel
     logged iverilog.log iverilog -g2012 -Wall -Wno-timescale -o [file join $directory model.vvp] {*}$sources
     logged $log vvp -n [file join $directory model.vvp] +runs=[file join $directory runs.txt] \
-        +parameters=[file join $directory parameters.txt] +noise_seed=1 +mismatch_seed=1
+        +parameters=[file join $directory parameters.txt] +noise_seed=1 +mismatch_seed=1 {*}$args
     model::records [text $log]
 }
 

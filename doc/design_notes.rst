@@ -364,3 +364,53 @@ extracted channel against 1.8 mV on the schematic. ``comp`` has no
 coupling line to ``pd`` in the extraction, ``rst`` has 0.09 fF and the
 preamp output 0.07 fF. The ``pd`` route is 4.5 um of metal1 with a vss
 line on each side.
+
+Real-number model
+-----------------
+
+- The model's node counted the whole time since its last update as
+  discharge when ``rst`` fell, although that time was spent in reset. With
+  updates up to 10 us apart, ``pd`` started below its reset level by
+  ``I_ph * t / C``. The logic bench found it: at 10 nA the first trip came
+  at the release of ``rst`` and the count read 69 in place of about 150, and
+  at 20 nA the sequencer set ``stuck``. In the model bench only the first
+  trip time was affected (about 2 us early at 1 nA). The node now keeps the
+  value of ``rst`` over the interval and holds the reset level through it.
+- Icarus Verilog 13 compiled a ``case`` on a ``string`` but failed every
+  comparison at run time (``%cmp/u operand width mismatch``). The parameter
+  reader compares keys with ``==`` in an ``if`` chain.
+- Icarus takes only inputs in a function, so one seeded draw function with
+  an ``inout`` seed does not compile. The noise and mismatch streams each
+  have their own function.
+- The input charge of the pair was first taken with ``vsel`` ramped down,
+  so that ``pd - vsel`` rose through the trip. The comparator's kick at the
+  trip depends on direction, and it left a bump of about 3 fF in the fixed
+  node charge at both references. The ramp now runs so that ``pd - vsel``
+  falls through the trip, as in a conversion, which halved the mismatch
+  between the two estimates of the fixed charge (0.072 to 0.040 fC at
+  tt_27c_1v80).
+- An ``.option seed=K`` after the header that ``signoff`` supplies is
+  ignored, since ngspice keeps the first seed ("Multiple 'option seed'
+  found"), so three mismatch seeds gave one trip offset. The mismatch runs
+  write a copy of the header with its seed replaced.
+- Leakage operating points read picoamperes with ngspice's default gmin.
+  The leakage runs set gmin to 1e-18, and the result (0.65 fA at 27 C,
+  71 fA at 70 C) is the same at abstol 1e-12 and 1e-18.
+- A Tcl read pipe cannot also redirect its standard output to a file, so the
+  background transistor run writes its log with ``ngspice -o``.
+
+Sequencer flow
+--------------
+
+- The flow took ABC's clock target from the SDC's text, which names the
+  period through a Tcl variable, and handed ABC the literal ``$period``.
+  ``ABC_CLOCK_PERIOD_IN_PS`` is set in the design's configuration.
+- The model first stepped its node straight to the predicted trip, with the
+  slope taken at the start of the step. From the reset level the slope was
+  lower than its average down to the trip, so one step overshot the trip by
+  up to 12 mV and the trip was placed at the end of that step. The first
+  trip at 10 nA came 90 ns late and the second 40 ns late, and the model's
+  interval at 10 nA read 2.90 us against 2.96 us at 1 nA times ten
+  (tt_27c_1v80, transfer record). Each step now covers half the predicted
+  time, so the node approaches the trip geometrically, and the two agree to
+  0.5%, within one conversion's comparator noise.

@@ -153,9 +153,11 @@ simulated as its Magic extraction.
        keeps a charge that the real pair returns before the second trip,
        which costs up to the whole 2% agreement limit.
      - medium
-     - Not built yet. The model must carry the pair's input charge as a
-       function of ``pd - vsel``, taken from the preamp.
-     - On ``signoff/pending`` (``model``).
+     - The model's node charge is ``Q_fixed(pd) + q_in(pd - vsel)``, with
+       ``q_in`` taken from the extracted channel with ``pd`` held and the
+       selected reference swept, so the charge released at the switch is
+       taken back as ``pd`` nears the new reference.
+     - ``model_agreement`` (``model`` bench) at every corner.
 
 Review of the comparator budget change
 --------------------------------------
@@ -349,10 +351,12 @@ fault of high or medium severity.
      - low
      - No change to the circuit: the counter overflows only above 84 fF.
        The figures are corrected in the README and the design notes, and
-       the model item on ``signoff/pending`` carries the diffusion leakage
-       with its temperature.
+       the model's leakage table, taken from the extracted channel at each
+       corner, carries the diffusion leakage with its temperature. The dark
+       interval is now a row of the model, ``model_dark_in_range``.
      - ``conversion`` and ``linearity`` in the CI run; the reset switch's
-       ``off_leakage`` row (70.5 fA at fs_70c_1v62).
+       ``off_leakage`` row (70.5 fA at fs_70c_1v62); ``model_dark_in_range``
+       and ``dynamic_range`` (``model`` bench).
 
 Cases worked that did not fail include the pair headroom with resistors
 high at fs, 70 C, 1.62 V (54 mV against 50 mV), the tail's saturation at

@@ -38,6 +38,7 @@ module channel_model #(
   real    last_update;   // ns
   real    slope;         // V/s, rate of fall of pd
   real    normal_draw;   // threshold noise of the armed trip, in sigmas
+  real    noise_scale;   // 0 with +no_noise, for fixed-pattern figures
   logic   rise_pending;
   logic   held;          // rst over the interval since the last update
   integer noise_seed, mismatch_seed;
@@ -130,7 +131,7 @@ module channel_model #(
     int k;
     k = reference_index();
     return trip_offset[k] + offset_shift[k] - trip_lag[k] * $sqrt(slope > 0.0 ? slope : 0.0)
-         + noise[k] * normal_draw;
+         + noise_scale * noise[k] * normal_draw;
   endfunction
 
   // Standard normal draws from the two seeded streams
@@ -211,12 +212,13 @@ module channel_model #(
   endtask
 
   // TIME STEP
-  // The next step lands on the predicted trip, so crossing times are exact
-  // to the bisection and not to a time grid.
+  // Each step covers half the predicted time to the trip, so the node's
+  // capacitance may change along the way without a step overshooting it.
+  // Crossing times come to TRIP_TOLERANCE over the slope, not to a grid.
   function automatic real next_step();
     real step;
     if (rst || !comp) return MAX_STEP;
-    step = (pd - vsel - threshold()) / (slope > 0.0 ? slope : 1.0e-3) * 1.0e9;
+    step = 0.5 * (pd - vsel - threshold()) / (slope > 0.0 ? slope : 1.0e-3) * 1.0e9;
     if (step < LEAST_STEP) return LEAST_STEP;
     return step < MAX_STEP ? step : MAX_STEP;
   endfunction
@@ -257,6 +259,7 @@ module channel_model #(
     if (!$value$plusargs("parameters=%s", parameter_file)) parameter_file = "parameters.txt";
     if (!$value$plusargs("noise_seed=%d", noise_seed)) noise_seed = 1;
     if (!$value$plusargs("mismatch_seed=%d", mismatch_seed)) mismatch_seed = 1;
+    noise_scale = $test$plusargs("no_noise") ? 0.0 : 1.0;
     load_parameters(parameter_file);
     charge_scale = 1.0;
     offset_shift[1] = 0.0;
