@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] icarus.tcl]
+
 namespace eval logic_bench {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname $here]
@@ -56,16 +58,6 @@ proc logic_bench::main {} {
     variable here
     variable root
 
-    if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
-        set work [file normalize $::env(SIGNOFF_DIR)]
-    } else {
-        set work [file join $root build logic_bench]
-    }
-    file mkdir $work
-    set image [file join $work logic_bench.vvp]
-    file delete $image
-
-    # COMPILE
     set sources [list [file join $here logic_bench.sv]]
     foreach module {channel_model pixel_model} {
         lappend sources [file join $root model $module.sv]
@@ -73,14 +65,7 @@ proc logic_bench::main {} {
     foreach module {sequencer counter synchroniser} {
         lappend sources [file join $root rtl $module.sv]
     }
-    if {[catch {exec iverilog -g2012 -Wall -Wno-timescale -o $image {*}$sources 2>@1} message]} {
-        error "iverilog failed:\n$message"
-    }
-    if {![file isfile $image]} {
-        error "iverilog wrote no $image"
-    }
 
-    # RUN
     # The parameter file holds round design values written for this
     # testbench, not figures characterised at a corner. Its reset level of
     # 0.65 V sits just above vref1 to keep the dark conversion short.
@@ -88,15 +73,8 @@ proc logic_bench::main {} {
     if {![file isfile $parameters]} {
         error "no parameter file $parameters"
     }
-    set status [catch {
-        exec vvp -n $image +parameters=$parameters +noise_seed=1 +mismatch_seed=1 2>@1
-    } output]
-    set channel [open [file join $work logic_bench.log] w]
-    puts $channel $output
-    close $channel
-    if {$status} {
-        error "vvp failed:\n$output"
-    }
+    set output [icarus::simulate [icarus::folder $root logic_bench] logic_bench $sources \
+                    +parameters=$parameters +noise_seed=1 +mismatch_seed=1]
     puts "failures = [figure $output]"
 }
 

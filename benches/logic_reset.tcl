@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] icarus.tcl]
+
 namespace eval logic_reset {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname $here]
@@ -29,35 +31,11 @@ proc logic_reset::main {} {
     variable here
     variable root
 
-    if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
-        set work [file normalize $::env(SIGNOFF_DIR)]
-    } else {
-        set work [file join $root build logic_reset]
-    }
-    file mkdir $work
-    set image [file join $work logic_reset.vvp]
-    file delete $image
-
-    # COMPILE
     set sources [list [file join $here logic_reset.sv]]
     foreach module {sequencer counter synchroniser} {
         lappend sources [file join $root rtl $module.sv]
     }
-    if {[catch {exec iverilog -g2012 -Wall -Wno-timescale -o $image {*}$sources 2>@1} message]} {
-        error "iverilog failed:\n$message"
-    }
-    if {![file isfile $image]} {
-        error "iverilog wrote no $image"
-    }
-
-    # RUN
-    set status [catch {exec vvp -n $image 2>@1} output]
-    set channel [open [file join $work logic_reset.log] w]
-    puts $channel $output
-    close $channel
-    if {$status} {
-        error "vvp failed:\n$output"
-    }
+    set output [icarus::simulate [icarus::folder $root logic_reset] logic_reset $sources]
     puts "unknown_outputs = [figure $output]"
 }
 

@@ -183,17 +183,7 @@ proc characterise::worst {list} {
 }
 
 proc characterise::sigma {list} {
-    measure::Numbers $list
-    set count [llength $list]
-    if {$count < 2} {
-        error "a sigma needs at least 2 samples, not $count"
-    }
-    set mean [expr {[tcl::mathop::+ {*}$list] / double($count)}]
-    set sum 0.0
-    foreach value $list {
-        set sum [expr {$sum + ($value - $mean) ** 2}]
-    }
-    expr {sqrt($sum / ($count - 1))}
+    measure::sigma $list
 }
 
 # NODE CHARGE

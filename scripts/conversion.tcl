@@ -94,11 +94,7 @@ proc conversion::count_error {code interval} {
 
 # Interval shift of the lowered reset against the nominal one, in percent
 proc conversion::shift_pct {nominal lowered} {
-    measure::Numbers [list $nominal $lowered]
-    if {$nominal <= 0 || $lowered <= 0} {
-        error "intervals must be positive: $nominal and $lowered"
-    }
-    expr {abs($lowered / $nominal - 1) * 100}
+    measure::deviation_pct $nominal $lowered
 }
 
 # Drop of pd at the fall of rst and the interval shift, from the nominal run

@@ -261,6 +261,30 @@ proc measure::spread_pct {list} {
     expr {([largest $list] / double($low) - 1.0) * 100.0}
 }
 
+# Sample sigma, from at least two values
+proc measure::sigma {list} {
+    Numbers $list
+    set count [llength $list]
+    if {$count < 2} {
+        error "a sigma needs at least 2 values, not $count"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$list] / double($count)}]
+    set sum 0.0
+    foreach value $list {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    expr {sqrt($sum / ($count - 1))}
+}
+
+# Magnitude of value against a reference, in percent, both positive
+proc measure::deviation_pct {reference value} {
+    Numbers [list $reference $value]
+    if {$reference <= 0 || $value <= 0} {
+        error "intervals must be positive: $reference and $value"
+    }
+    expr {abs($value / $reference - 1) * 100}
+}
+
 # OUTPUT
 proc measure::figure {name value} {
     if {![Finite $value]} {

@@ -74,30 +74,18 @@ proc model::mean {records key} {
 
 # Sigma over mean, sample sigma
 proc model::spread {values} {
-    measure::Numbers $values
-    set count [llength $values]
-    if {$count < 2} {
-        error "a spread needs at least two values"
-    }
-    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set sigma [measure::sigma $values]
+    set mean [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
     if {$mean <= 0} {
         error "a spread needs a positive mean, got $mean"
     }
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + ($value - $mean) ** 2}]
-    }
-    expr {sqrt($sum / ($count - 1)) / $mean}
+    expr {$sigma / $mean}
 }
 
 # FIGURES
 # Model against transistors, as a magnitude in percent
 proc model::interval_error_pct {model transistor} {
-    measure::Numbers [list $model $transistor]
-    if {$model <= 0 || $transistor <= 0} {
-        error "intervals must be positive: $model and $transistor"
-    }
-    expr {abs($model / $transistor - 1.0) * 100.0}
+    measure::deviation_pct $transistor $model
 }
 
 # The dark interval over the interval at the brightest current. The node

@@ -2,9 +2,7 @@
 # Each FOLDER is the --out folder of one `signoff sim` of a model record
 # bench, whose spec/BENCH/CORNER/command.log holds every printed figure.
 
-proc rst_escape {text} {
-    string map {* \\* ` \\` | \\|} $text
-}
+source [file join [file dirname [info script]] run_log.tcl]
 
 # Figures of one run in the order printed, and any other line of its log
 proc read_run {path} {

@@ -79,17 +79,8 @@ proc plot::normalised_pct {values} {
 
 # Scott's width, 3.49 sigma N^(-1/3), taken down to the 1-2-5 series
 proc plot::bin_width {values} {
-    measure::Numbers $values
+    set sigma [measure::sigma $values]
     set count [llength $values]
-    if {$count < 2} {
-        error "a histogram needs at least two values"
-    }
-    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + ($value - $mean) ** 2}]
-    }
-    set sigma [expr {sqrt($sum / ($count - 1))}]
     if {$sigma <= 0} {
         error "values have no spread"
     }

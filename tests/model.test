@@ -89,7 +89,7 @@ test model-2.8 {sigma over mean of 1, 2 and 3 is 0.5 in either order} -body {
 
 test model-2.9 {a spread of one value fails} -body {
     model::spread {1.0}
-} -returnCodes error -match glob -result {*at least two*}
+} -returnCodes error -match glob -result {*at least 2 values*}
 
 test model-2.10 {a spread with a garbled value fails} -body {
     model::spread {1.0 x 2.0}
