@@ -7,7 +7,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 .PHONY: all netlists logic layout layout-png test conversion plot preamp-dc cross-corners \
-	flow logic-reset model model-records noise-plot clean
+	flow logic-reset model model-records noise-plot datasheet-table clean
 
 all: netlists logic layout
 
@@ -128,6 +128,14 @@ model-records: all
 	tclsh scripts/plot_spread.tcl build/records/model_spread/spec/model_spread/tt_27c_1v80/model.log \
 		build/plots/spread.png "Thousand-pixel spread at 10 nA, model, tt_27c_1v80"
 	cp build/plots/spread.png doc/spread.png
+
+# DATASHEET
+# The performance table of the datasheet, from the last signoff run of the
+# channel's configuration in build/signoff/nestic.
+datasheet-table:
+	@test -s build/signoff/nestic/spec/values.csv || { echo "run signoff run $(CONFIG) first" >&2; exit 1; }
+	tclsh scripts/datasheet_table.tcl "signoff run $(CONFIG) at commit $$(git rev-parse --short HEAD) on $$(date -u +%F)" \
+		build/signoff/nestic/spec signoff/nestic.limits.toml $(CONFIG) >doc/datasheet_rows.rst
 
 # DATASHEET PLOTS
 noise-plot: all

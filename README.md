@@ -41,33 +41,34 @@ The analog channel is drawn in Magic from the kit's own device generators
 capacitor on its left at `inp`, the reference selector below them at `inn`,
 the gain stage on its right at `out` and the bias above the gain stage.
 
+The datasheet, with pins, operating conditions, the conversion sequence,
+every row at every corner, the main curves and the model, is
+[doc/datasheet.rst](doc/datasheet.rst).
+
 ## Results
 
-All figures come from the CI run of 2026-12-20: `.ci/run` on a clean clone
-of commit cbc3599 with an empty HOME. It passed the 181 Tcl tests, each of
-the seven drawn-cell configurations ended SIGNOFF PASS, and
-`signoff run signoff/nestic.toml` ended SIGNOFF OPEN, because the parts that
-are not built yet fail and stand on `signoff/pending`. The whole run took
-11 minutes on 8 cores. Later commits moved shared helpers of the layout
-scripts into `layout/common/` (every layer of every cell was checked equal
-before and after by a KLayout XOR), let the measurement procedures and the
-start-up and bias-step decks share code they had repeated, and changed
-comments and documents. A last `.ci/run` on a clean clone of the final
-commit gave the same values in every configuration's `values.csv`.
+The figures of the channel's configuration come from
+`signoff run signoff/nestic.toml` at commit 0840558 on 2026-12-21, which
+ended SIGNOFF PASS: 24 of 24 rows, the lock and 3 of 3 planted faults. It
+ran on 8 cores beside `make model-records` and took 26 minutes. Later
+commits let the measurement procedures share their sigma and deviation
+code, let the logic benches share their Icarus runner, and added the
+documents and plots.
 
-Every row of the specification that is built is judged on the extracted
-channel: each bench that instantiates the channel (conversion, mismatch,
-reset rejection, kickback, linearity, power, noise) simulates the channel as
-Magic extracts it, with the coupling capacitance of its routes, and
-`preamp_dc`, `startup` and `bias_step` simulate the drawn leaves' own
-extractions. The kit's buffer cells at the logic crossings are the kit's
-SPICE. The run folders' `cells.spice` name each netlist ("channel, extracted
-by Magic"). Note that `signoff` labels the rows of the `models`
-configuration "on the schematic" all the same, while the channel's own
-`analog` configuration labels the same netlist "on the layout". The noise
-figures are estimates from `.noise`, since ngspice has no periodic noise
-analysis. Figures are worst cases over the corner's runs; a row met with
-under 10% to spare is called thin.
+Every row of the specification is judged on the extracted channel or on
+the model built from it: each bench that instantiates the channel
+(conversion, mismatch, reset rejection, kickback, linearity, power, noise)
+simulates the channel as Magic extracts it, with the coupling capacitance of
+its routes, `preamp_dc`, `startup` and `bias_step` simulate the drawn
+leaves' own extractions, and the model bench characterises the extracted
+channel at each corner. The kit's buffer cells at the logic crossings are
+the kit's SPICE. The run folders' `cells.spice` name each netlist
+("channel, extracted by Magic"). Note that `signoff` labels the rows of the
+`models` configuration "on the schematic" all the same, while the
+channel's own `analog` configuration labels the same netlist "on the
+layout". The noise figures are estimates from `.noise`, since ngspice has
+no periodic noise analysis. Figures are worst cases over the corner's runs;
+a row met with under 10% to spare is called thin.
 
 | Row | Limit | tt_27c_1v80 | ss_0c_1v62 | ff_70c_1v98 | fs_70c_1v62 | Status |
 |---|---|---|---|---|---|---|
@@ -83,12 +84,41 @@ under 10% to spare is called thin.
 | Comparator noise, 10 kHz to 100 MHz, at 0.6 V and 0.2 V | 0.6 mV | 0.470 mV | 0.440 mV | 0.530 mV | 0.570 mV | met, thin (5% to spare) |
 | Power, analog supply with the bias current | 10 uW | 9.60 uW |  |  |  | met, thin (4% to spare) |
 | Start-up of the preamp tail current | 10 us | 2.84 us | 3.20 us | 2.51 us | 2.84 us | met |
+| Model against transistors, interval at 1 nA | 2 % | 0.027 % | 0.026 % | 0.023 % | 0.024 % | met |
+| Dynamic range, dark current to 10 nA, on the model | at least 100 dB | 99.94 dB | 99.99 dB | 95.34 dB | 95.33 dB | missed (stretch) |
+| Logic bench around the model, failed checks | 0 | 0 |  |  |  | met |
+| Outputs unknown after reset in Icarus | 0 | 0 |  |  |  | met |
+| Router violations in the stock flow | 0 | 0 |  |  |  | met |
+| Setup and hold slack at the slow library, 5% derate | at least 0 ns | 1.40 ns, 0.60 ns |  |  |  | met |
+| Setup and hold slack at the fast library, 5% derate | at least 0 ns | 1.81 ns, 0.15 ns |  |  |  | met |
 | Noise at 70 C and 1.62 V (our own row) | 0.6 mV | 0.543 mV | 0.542 mV | 0.548 mV | 0.570 mV | met, thin (5% to spare) |
 | Pair headroom at the 0.2 V trip (our own row) | at least 50 mV | 293 mV | 339 mV | 230 mV | 57.2 mV | met |
 | Pair headroom at 70 C and 1.62 V (our own row) | at least 50 mV | 223 mV | 268 mV | 179 mV | 57.2 mV | met |
 | Bias loop overshoot after a 10% step (our own row) | 20 % | 0 % | 0 % | 0 % | 0 % | met |
 | Bias loop settling to 1% (our own row) | 2000 ns | 663 ns | 644 ns | 710 ns | 722 ns | met |
-| Model agreement, dynamic range, logic bench, reset test, flow | | | | | | not built, pending |
+| Dark pixel's interval within the counter, on the model (our own row) | 335.5 ms | 294.3 ms | 312.4 ms | 165.1 ms | 172.3 ms | met, thin (7% to spare) |
+
+The logic and flow rows have no process corner, so they stand at
+tt_27c_1v80 alone. The flow times its own slow (1.60 V, 100 C) and fast
+(1.95 V, -40 C) libraries. The slow setup slack is the 2 ns bound on the
+asynchronous inputs into their first synchroniser flop. Between registers
+the slack is about 8.5 ns.
+
+The dynamic range is the dark interval over the interval at 10 nA on the
+model, which is 10 nA over the node's dark floor. With the bench's 100 fA
+dark current it can reach 100 dB only if nothing else discharges the node.
+At 27 C and 0 C it misses by 0.06 dB or less, because of the comparator's
+delay at 10 nA and the node's leakage (0.65 fA at tt_27c_1v80). At 70 C the
+reset switch's `pd` diffusion leaks 71 fA, so the floor is 171 fA and the
+range is 95.3 dB. It is a stretch row and gates nothing.
+
+The model's own records, too long for CI, are in
+[doc/model_records.rst](doc/model_records.rst) (`make model-records`). On a
+thousand pixels at 10 nA the fixed-pattern spread of the two-reference
+interval is 0.056% to 0.32% and that of the single-reference interval 0.75%
+to 1.78%. With one frame's comparator noise the two-reference spread is
+0.16% to 0.38%. Interval times photocurrent stays within 0.4% from 1 nA to
+10 nA, one conversion each with its noise, and within 1% down to 10 pA.
 
 The spread rows use the combined device models that `signoff` loads, whose
 MIM mismatch term (0.47% times the square root of 1 um2 over the plate area)
@@ -114,7 +144,9 @@ while `pd` is still recovering.
 Each drawn leaf and the assembled channel has its own configuration of kind
 `analog`, which runs DRC (the kit's KLayout deck and Magic's full rules),
 LVS and extraction, and holds one or two rows on that cell alone at the same
-four corners. All seven ended SIGNOFF PASS in the same CI run:
+four corners. Their figures come from the CI run of 2026-12-20 at commit
+bda832a, in which all seven ended SIGNOFF PASS. No leaf, layout or
+configuration that they judge has changed since.
 
 | Configuration | Row | Limit | Worst (corner) | DRC, LVS | Status |
 |---|---|---|---|---|---|
@@ -131,10 +163,12 @@ four corners. All seven ended SIGNOFF PASS in the same CI run:
 Planted faults, each a patch applied to a copy of the project by the
 `faults` check:
 
-| Fault | Where | Caught by, in the CI run |
+| Fault | Where | Caught by, in the run of 0840558 |
 |---|---|---|
 | `comp_beside_pd`: `comp` routed on metal1 beside the unshielded `pd` run | `layout/channel.tcl` | `kickback_trip`, 11.1 to 13.5 mV at the four corners against 10 mV |
 | `swapped_comparator_inputs`: `pd` and `vsel` exchanged at the comparator | `spice/channel.spice` | LVS of the channel configuration |
+| `pd_cap_example_size`: the node capacitor drawn at the generator's example plate of 3.4 x 3.4 um | `layout/pd_cap.tcl` | `model_dark_in_range`, 390 ms at ss_0c_1v62 against 335.5 ms, and above it at tt_27c_1v80 too |
+| `stuck_bound_one_clock_long`: the recovery bound compares with `RECOVERY_CLOCKS` in place of `RECOVERY_CLOCKS - 1` | `rtl/sequencer.sv` | `logic_bench`, 2 failed checks in `stuck_low_after_switch` (count 15, expected 14) |
 
 The swapped inputs were first caught by `conversion_typical`. Now that every
 channel bench simulates the extracted channel, a slip in the channel's
@@ -145,14 +179,9 @@ ranges (tt, ff, sf and fs at 70 C and 1.62 V, sf and fs at 0 C and 1.62 V,
 and passives against transistors), outside CI, by `make cross-corners`.
 Every row met there, and the record is `doc/cross_corners.rst`.
 
-Open items, all on `signoff/pending`:
-
-- the real-number model with its agreement row and its dynamic-range stretch
-  row, the sequencer's self-checking bench and reset test, and the stock
-  OpenROAD flow with its four slack rows and its route row are not built
-- the planted logic fault and the second circuit fault (one that moves a
-  figure of the model) are not built
-- the datasheet is not written
+`signoff/pending` lists nothing: every row and part of the specification is
+built, and every row that gates is met. The one row missed is the
+dynamic-range stretch row above, which gates nothing.
 
 ## Blocks
 
@@ -240,7 +269,9 @@ The project needs these tools, all present on the `chip` machine image:
 - ngspice 45 with d_cosim, Verilator (through `ngspice vlnggen`), Icarus
   Verilog, xschem, Magic, Netgen, KLayout and the sky130A PDK under
   `$PDK_ROOT`.
-- Tcl 8.6 with tcltest (Debian's `tcl` package), and gnuplot for `make plot`.
+- The stock OpenROAD flow under `$FLOW_HOME` (platform sky130hd) with
+  OpenROAD and Yosys.
+- Tcl 8.6 with tcltest (Debian's `tcl` package), and gnuplot for the plots.
 
 Two commands set up and run everything on a fresh machine:
 
@@ -251,6 +282,17 @@ make test         # builds, then runs the Tcl tests and signoff run on every con
 
 Outside CI:
 
+- `make model CORNER=tt_27c_1v80` characterises the extracted channel at one
+  corner, runs the real-number model and a transistor conversion at 1 nA,
+  and prints the comparison.
+- `make model-records` runs the model's transfer from dark to 10 nA and its
+  thousand-pixel spread at the four corners, writes
+  `doc/model_records.rst` and redraws `doc/transfer.png` and
+  `doc/spread.png` from the tt_27c_1v80 runs (about 15 minutes on 4 cores).
+- `make noise-plot` redraws `doc/noise_density.png` from the noise bench at
+  tt_27c_1v80.
+- `make flow` and `make logic-reset` run the sequencer's flow and reset test
+  on their own.
 - `make preamp-dc` prints the pair's headroom around both trip points at the
   four corners.
 - `make cross-corners` runs each block's shortest bench at the crossings of
@@ -267,9 +309,12 @@ Outside CI:
 | `spice/` | comparator, channel and sequencer crossings |
 | `layout/` | Magic Tcl script of each leaf and of the channel, and their shared helpers |
 | `rtl/` | sequencer, counter and synchroniser, and the d_cosim wrapper |
-| `benches/` | ngspice decks and their Tcl post scripts |
-| `scripts/` | raw-file reader, measurements, the waveform and layout pictures, the cross-corner record |
-| `tests/` | tcltest files, the Icarus sequencer testbench, planted faults |
+| `model/` | real-number model of the channel, its testbench and the block characterisation |
+| `flow/` | the sequencer's configuration, constraints and script for the stock OpenROAD flow |
+| `benches/` | ngspice decks and their Tcl post scripts, the model, logic and reset benches |
+| `scripts/` | raw-file reader, measurements, plots, the record and datasheet-table generators |
+| `tests/` | tcltest files, the Icarus sequencer testbench, test inputs, planted faults |
 | `signoff/` | configurations, locked limits and the pending list |
 | `crossings/` | configurations that add the crossings of the ranges, for `make cross-corners` |
-| `doc/` | design review table, design notes, cross-corner record, pictures |
+| `records/` | the configuration of the model records, for `make model-records` |
+| `doc/` | datasheet, design review table, design notes, records, pictures |
