@@ -102,6 +102,9 @@ proc flow::main {} {
     environment PDK_ROOT
     file mkdir $work
 
+    # Yosys's abc can hang with a long TMPDIR when TERM is unset, as in CI.
+    set ::env(TMPDIR) /tmp
+
     # The flow does not see edits to its configuration, so every run
     # starts from an empty tree.
     foreach folder {logs objects reports results} {
