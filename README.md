@@ -53,7 +53,10 @@ ended SIGNOFF PASS: 24 of 24 rows, the lock and 3 of 3 planted faults. It
 ran on 8 cores beside `make model-records` and took 26 minutes. Later
 commits let the measurement procedures share their sigma and deviation
 code, let the logic benches share their Icarus runner, and added the
-documents and plots.
+documents and plots. `.ci/run` on a clean clone of commit bf24d34 with an
+empty HOME then passed the 324 Tcl tests, ended SIGNOFF PASS in all eight
+configurations and gave the same `values.csv` in each as the runs cited
+here. It took 18.5 minutes on 8 cores.
 
 Every row of the specification is judged on the extracted channel or on
 the model built from it: each bench that instantiates the channel
