@@ -297,7 +297,8 @@ bias its 1 uA input and a 0.17 uA leg for ``vbp``.
 The analog channel is 60.0 x 52.1 um (3125 um2), made by ``make layout``
 from the Magic Tcl scripts in ``layout/``. The sequencer and counter place
 and route in the stock OpenROAD flow for sky130hd as 227 cells with
-2,313 um2 of cell area in a core of 4,414 um2 (``make flow``).
+2,313 um2 of cell area in a core of 4,414 um2, in the ``flow`` bench of the
+signoff run at commit 0840558 (``make flow`` runs it alone).
 
 Model
 -----
