@@ -47,7 +47,9 @@ simulated as its Magic extraction.
      - ``reset_rejection`` at ss_0c_1v62 prints ``pd_reset_nominal_v``,
        ``pd_reset_lowered_v``, ``first_trip_lowered_ns`` and ``early_lowered``
        (0.882 V, 0.754 V, 1263 ns and 0 at 10 nA in the CI run, ``early`` now read from the raw file). Icarus cases "trip one clock after rst falls" and
-       "trip before arming" in ``tests/cases/sequencer_tb.sv``.
+       "trip before arming" in ``tests/cases/sequencer_tb.sv``. Case
+       ``trip_before_arming`` of ``logic_bench``, where the model's pixel
+       trips within one clock of ``rst`` falling.
    * - DR-3
      - The 1 nA transients ended before the second trip at ff_70c_1v98, and
        a failed measure kept an old value.
@@ -256,7 +258,9 @@ and crossings. Its findings and the fix as built:
        holds the count and never raises ``done``.
      - Icarus cases ``stuck_low_after_switch``, ``late_return_within_bound``,
        ``late_return_past_bound``, ``reset_while_counting`` and
-       ``reset_while_blanking`` in ``tests/sequencer.test``.
+       ``reset_while_blanking`` in ``tests/sequencer.test``. Case
+       ``stuck_low_after_switch`` of ``logic_bench`` around the model, and
+       the planted fault ``stuck_bound_one_clock_long`` that it catches.
    * - R-4
      - A halved power average, a reset shift taken against its own nominal
        run and ``switch_mv`` printing the trip step all passed.
