@@ -105,8 +105,8 @@ C {devices/lab_pin.sym} 420 130 0 0 {name=l_M5_D sig_type=std_logic lab=nw}
 C {devices/lab_pin.sym} 420 100 0 0 {name=l_M5_B sig_type=std_logic lab=vdd}
 T {hold, lower half: two in series halve the current again. L 10 is the longest that the slow corner's model accepts at this width} 490 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -100 100 0 0 {name=M6
-W=12
-L=10
+W=24
+L=5
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -122,4 +122,4 @@ C {devices/lab_pin.sym} -80 70 0 0 {name=l_M6_D sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -120 100 0 1 {name=l_M6_G sig_type=std_logic lab=nw}
 C {devices/lab_pin.sym} -80 130 0 0 {name=l_M6_S sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -80 100 0 0 {name=l_M6_B sig_type=std_logic lab=vss}
-T {well capacitor, 1 pF of inverted gate. With the hold it puts the filter corner at 25 to 110 Hz, and it takes the pair's switching charge with a few mV on nw} -10 60 0 0 0.2 0.2 {}
+T {well capacitor, 1 pF of inverted gate. With the hold it puts the filter corner at 25 to 110 Hz, and it takes the pair's switching charge with a few mV on nw. L 5 keeps its channel's own corner above 100 MHz} -10 60 0 0 0.2 0.2 {}
