@@ -45,6 +45,9 @@ set half_text = "$&half"
 set vref_text = "$&v(pd_src)"
 let centre = v(pd_src)
 foreach span 0.04 1e-3 2e-5
+  * Cleared before each sweep, so a sweep that finds no crossing can't reuse
+  * the last one and ends in an ngspice error, which voids the run.
+  unlet crossing
   let lo = centre - $span
   let hi = centre + $span
   let stepsize = $span/200

@@ -26,6 +26,9 @@ set num_threads=1
 save i(vprobe) v(vdd) v(vbp) v(xbias.vcas)
 set tail = 3.667u
 set band = 0.3667u
+* A tail still outside the band at the end of a run reads the run's length,
+* 20 us or 30 us, which fails every row on it. Its meas may then find no
+* crossing at all, so the bench lists those measures in may_fail.
 
 * Ramp from 0 V in 1 us
 tran 10n 20u
@@ -37,8 +40,10 @@ echo tail_end_ua = $&tail_end
 meas tran exit_fast when error_fast=$band cross=last
 if final_fast < $band
   let settle = exit_fast*1e6
-  echo settle_us = $&settle
+else
+  let settle = time[length(time)-1]*1e6
 end
+echo settle_us = $&settle
 
 * Ramp from 0 V in 10 us
 alterparam ramp = 10u
@@ -49,8 +54,10 @@ let final_slow = error_slow[length(error_slow)-1]
 meas tran exit_slow when error_slow=$band cross=last
 if final_slow < $band
   let settle = exit_slow*1e6
-  echo settle_slow_ramp_us = $&settle
+else
+  let settle = time[length(time)-1]*1e6
 end
+echo settle_slow_ramp_us = $&settle
 
 * Supply up at t = 0, bias started from the zero-current state
 let supply = v(vdd)
@@ -69,7 +76,9 @@ let final_zero = error_zero[length(error_zero)-1]
 meas tran exit_zero when error_zero=$band cross=last
 if final_zero < $band
   let settle = exit_zero*1e6
-  echo settle_zero_state_us = $&settle
+else
+  let settle = time[length(time)-1]*1e6
 end
+echo settle_zero_state_us = $&settle
 .endc
 .end
