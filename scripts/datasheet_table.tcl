@@ -1,9 +1,11 @@
 # Usage: tclsh scripts/datasheet_table.tcl RUN_LABEL SPEC_DIR TOML... > doc/datasheet_rows.rst
 # SPEC_DIR is the spec/ folder of one signoff run, whose values.csv gives the
-# figures and whose table.md gives signoff's status of each row. Each TOML
+# figures, whose table.md gives signoff's status of each row, and whose run
+# folders give the netlists each bench simulated (cells.spice). Each TOML
 # holds [[spec]] rows (the locked limits and the configuration's own).
 
 source [file join [file dirname [info script]] run_log.tcl]
+source [file join [file dirname [info script]] datasheet.tcl]
 
 # NAME, LIMITS AND WORDS OF EACH [[spec]] ROW
 proc read_rows {paths} {
@@ -79,15 +81,6 @@ proc read_status {path} {
     return $status
 }
 
-proc source_of {name} {
-    switch -glob -- $name {
-        model_* - dynamic_range {return "model, from the extracted channel"}
-        logic_* {return "RTL in Icarus"}
-        flow_* {return "stock OpenROAD flow"}
-        default {return "extracted channel"}
-    }
-}
-
 proc number {value} {
     format %.4g $value
 }
@@ -103,6 +96,13 @@ if {[catch {
     set rows [read_rows $tomls]
     set values [read_values $csv]
     set verdicts [read_status [file join $folder table.md]]
+    set sources [dict create]
+    foreach row $rows {
+        if {![dict exists $row figure] || ![regexp {^(\w+)\.\w+$} [dict get $row figure] -> bench]} {
+            error "row [dict get $row name] names no figure of a bench"
+        }
+        dict set sources [dict get $row name] [datasheet::source $folder $bench]
+    }
 } message]} {
     puts stderr $message
     exit 1
@@ -160,9 +160,7 @@ foreach row $rows {
         puts stderr "no status of row $name in [file join $folder table.md]"
         exit 1
     }
-    # signoff calls every row of a models configuration "on the schematic",
-    # while the channel benches simulate the extraction, so the words go.
-    set status [string map {" on the schematic" ""} [dict get $verdicts [dict get $row about]]]
+    set status [dict get $verdicts [dict get $row about]]
     set limit {}
     set margin {}
     foreach {key sign} {min 1 max -1} {
@@ -191,6 +189,6 @@ foreach row $rows {
     puts "     - [number [tcl::mathfunc::min {*}$all]]"
     puts "     - [expr {$typical eq {} ? {} : [number $typical]}]"
     puts "     - [number [tcl::mathfunc::max {*}$all]]"
-    puts "     - [source_of $name]"
+    puts "     - [rst_escape [dict get $sources $name]]"
     puts "     - $status"
 }
