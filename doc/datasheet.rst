@@ -200,27 +200,39 @@ at its head) by ``scripts/datasheet_table.tcl`` through
 ``make datasheet-table``. Every row of the specification holds at every
 corner unless stated, and intervals come from the comparator's crossing
 times, not from counts. The
-column "From" says what each figure is simulated on: the extracted channel
-(Magic's extraction of the drawn channel, with the kit's SPICE for the
-buffer cells at the logic crossings), the real-number model with parameters
-from block runs of the extracted channel at the same corner, the RTL in
-Icarus Verilog, or the stock OpenROAD flow. Noise figures are estimates from
-``.noise``, because ngspice has no periodic noise analysis. Each corner's
-figure is the worst of its runs. A row met with under 10% to spare is
-called thin.
+column "From" says what each figure is simulated on, as the generator reads
+it from the ``cells.spice`` in each run folder of the row's bench: the
+extracted channel (Magic's extraction of the drawn channel), extracted
+leaves (the start-up, bias-step and headroom benches place the comparator's
+leaves and the bias on their own), the real-number model with parameters from
+block runs of the extracted channel at the same corner, the RTL in Icarus
+Verilog, or the stock OpenROAD flow. The kit's buffer cells at the logic
+crossings are its own SPICE in every bench and are not named. Noise figures
+are estimates from ``.noise``, because ngspice has no periodic noise
+analysis. Each corner's figure is the worst of its runs. A row met with
+under 10% to spare is called thin.
 
 .. include:: datasheet_rows.rst
 
-Note that ``signoff`` labels the rows of this configuration "on the
-schematic", because the kit's buffer cells are SPICE. The netlist of every
-channel bench is the extracted channel, as the run folders' ``cells.spice``
-state.
+The status is the one ``signoff`` prints. It calls every row of this
+configuration "on the schematic", because the kit's buffer cells have no
+layout, even where every cell of the design in the bench is extracted. The
+column "From" gives what was simulated.
+
+The table above was generated at commit 0840558 by the earlier generator,
+which set the column "From" by row name and dropped "on the schematic" from
+the status. In it the start-up, bias-step and headroom rows read "extracted
+channel", while their benches simulate the extracted bias, preamp and gain
+stage. The table of the next full run reads both from the run.
 
 The spread rows use the combined device models that ``signoff`` loads,
 whose MIM mismatch term is 0.24% of the 2 x 2 um plate. The stock model of
 the kit gives 1.4% of the plate, about 0.17% of the node. As an estimate
 that is not simulated, the root sum of squares of that term and the worst
-simulated spread is still inside the 0.5% goal.
+simulated spread is still inside the 0.5% goal. These models vary only the
+threshold of a MOS device, with no gate-area or oxide term, so the pair's
+gate capacitance, about half of the node, is the same in every sample and
+its mismatch is not in the spread.
 
 Transfer and spread
 -------------------
@@ -282,6 +294,87 @@ The input-referred noise density at both trip points, at tt_27c_1v80 on the
 extracted channel, made by ``make noise-plot`` on 2026-12-21 at commit
 0840558. It is a ``.noise`` estimate. The density is about 44 nV/sqrt(Hz)
 and white from 300 kHz to 50 MHz.
+
+The ``noise`` row refers the comparator's noise to ``pd``, with the
+``.noise`` source on ``pd`` alone, because the signal enters there while the
+reference enters through its 5 kOhm line with 1 pF. The same deck also
+refers the noise differentially, with half the source on each input and the
+reference half placed after the line, so that it sees the comparator alone.
+That figure reads about 8% higher. Our own row ``noise_differential`` holds
+it to the same 0.6 mV, and it misses at fs_70c_1v62.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Noise, mV rms, 10 kHz to 100 MHz
+     - tt_27c_1v80
+     - ss_0c_1v62
+     - ff_70c_1v98
+     - fs_70c_1v62
+   * - Referred to ``pd``, trip at 0.6 V
+     - 0.470
+     - 0.440
+     - 0.530
+     - 0.558
+   * - Referred to ``pd``, trip at 0.2 V
+     - 0.453
+     - 0.416
+     - 0.514
+     - 0.570
+   * - Differential, trip at 0.6 V
+     - 0.511
+     - 0.478
+     - 0.575
+     - 0.603
+   * - Differential, trip at 0.2 V
+     - 0.492
+     - 0.453
+     - 0.558
+     - 0.614
+
+These figures are from the extracted channel, made by
+``signoff sim signoff/nestic.toml noise startup`` at the four corners on
+2026-12-21 at commit 388b96d.
+
+Start-up
+--------
+
+The bias sets its cascode gate in a local loop, so its start is shown from
+two states. The ``startup`` row ramps the supply from 0 V in 1 us with
+``rst`` high. Our own row ``startup_zero_state`` starts with the supply
+already up and every bias device off. Each holds the time for the preamp
+tail current to settle within 10% of its 3.67 uA to 10 us. A tail still
+outside that band at the end of a run reads the run's length (20 us), which
+fails both rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settling of the tail current, us
+     - tt_27c_1v80
+     - ss_0c_1v62
+     - ff_70c_1v98
+     - fs_70c_1v62
+   * - Supply ramped from 0 V in 1 us
+     - 2.84
+     - 3.20
+     - 2.51
+     - 2.84
+   * - Supply up, bias from the zero-current state
+     - 2.41
+     - 2.94
+     - 1.83
+     - 2.26
+   * - Supply ramped from 0 V in 10 us, from the start of the ramp
+     - 10.05
+     - 8.05
+     - 10.11
+     - 10.03
+
+The bench places the extracted bias, node capacitor, preamp and gain stage
+on their own.
+The figures are from the same run as the noise figures above. With the slow
+ramp the tail follows the supply and settles as the ramp ends.
 
 Power and area
 --------------
@@ -372,13 +465,16 @@ The sequencer has a self-checking testbench around the model
 (``benches/logic_bench.sv``), which covers a sweep of photocurrents with
 counts checked against the model's crossing interval, a trip before arming,
 ``rst`` in the middle of a conversion, a comparator stuck low after the
-switch and a cold pixel whose interval overflows the counter. The reset
-test (``benches/logic_reset.sv``) starts every input unknown and counts the
-outputs still unknown after reset in Icarus. The flow (``flow/``) runs the
-stock OpenROAD flow at the kit's slow (1.60 V, 100 C) and fast (1.95 V,
--40 C) libraries with a 5% derate. ``comp`` and ``rst`` enter through
-synchronisers and are held to 2 ns into their first flop. The slow setup
-slack is that bound; between registers the slack is about 8.5 ns.
+switch and a cold pixel whose interval overflows the counter. It runs the
+model on round design values (a reset level of 0.65 V, for instance), not on
+parameters characterised at a corner, so its figure checks the logic and not
+the channel's timing. The reset test (``benches/logic_reset.sv``) starts
+every input unknown and counts the outputs still unknown after reset in
+Icarus. The flow (``flow/``) runs the stock OpenROAD flow at the kit's slow
+(1.60 V, 100 C) and fast (1.95 V, -40 C) libraries with a 5% derate.
+``comp`` and ``rst`` enter through synchronisers and are held to 2 ns into
+their first flop. The slow setup slack is that bound; between registers the
+slack is about 8.5 ns.
 
 Dynamic range
 -------------
@@ -396,12 +492,19 @@ reports as all ones with ``done`` set.
 Open items
 ----------
 
-``signoff/pending`` lists nothing. Every row and part of the specification
-is built, and every row that gates is met. Two points are written down
-plainly:
+Every row and part of the specification is built and met.
+``signoff/pending`` lists one row of our own, ``noise_differential``, which
+misses at fs_70c_1v62 (0.603 and 0.614 mV against 0.6 mV) and meets at the
+other corners. Closing it needs more preamp tail current. Three more points
+are written down plainly:
 
 - The dynamic-range stretch row is missed at every corner (95.33 to
   99.99 dB against 100 dB), for the reason above. It gates nothing.
 - Rows met with under 10% to spare are marked thin in the table above:
   the comparator noise at fs_70c_1v62 and at 70 C and 1.62 V (5%), the
   power (4%) and the dark pixel's interval at ss_0c_1v62 (7%).
+- The words "on the schematic" that ``signoff`` gives every row of this
+  configuration are not a failing item. A run's ``report.json`` holds only a
+  note that the kit's buffer cell is simulated from its SPICE netlist. A
+  pending row under which nothing fails must be removed, so no row stands
+  for the label, and the column "From" says what each bench simulated.
