@@ -6,9 +6,10 @@ vdd vdd 0 dc {vdd} ac 1
 vss vss 0 0
 
 * HOLD BIAS
-* The bias cell's vh diode, pfet_01v8 8 x 8/0.5, at its 4 nA leg.
-xdiode vh vh vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=1 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-ivh vh vss 4n
+* A copy of the hold bias's vh diode, pfet_01v8 32/0.5 in eight fingers,
+* at its 3.6 nA leg.
+xdiode vh vh vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=32 nf=8 ad=5.22 as=6.38 pd=42.32 ps=51.9
+ivh vh vss 3.6n
 
 * RESET
 * High for the first 2 us, as at the start of a conversion, through the

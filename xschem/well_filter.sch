@@ -84,7 +84,7 @@ C {devices/lab_pin.sym} 420 -130 0 0 {name=l_M4_S sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 -100 0 1 {name=l_M4_G sig_type=std_logic lab=vh}
 C {devices/lab_pin.sym} 420 -70 0 0 {name=l_M4_D sig_type=std_logic lab=hm}
 C {devices/lab_pin.sym} 420 -100 0 0 {name=l_M4_B sig_type=std_logic lab=vdd}
-T {hold, upper half: a copy of the vh diode at about 1/1000 of its current, 3 to 16 pA over the corners. It keeps nw at vdd against the pair's junction leakage (0.33 pA at 70 C), with Ut/I of 1.5 to 8 GOhm} 490 -140 0 0 0.2 0.2 {}
+T {hold, upper half: a copy of the hold bias's vh diode at 4 to 14 pA over the corners. It keeps nw at vdd against the pair's junction leakage (0.33 pA at 70 C), with Ut/I of 1.7 to 7 GOhm} 490 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 100 0 0 {name=M5
 W=0.42
 L=10
@@ -122,4 +122,4 @@ C {devices/lab_pin.sym} -80 70 0 0 {name=l_M6_D sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -120 100 0 1 {name=l_M6_G sig_type=std_logic lab=nw}
 C {devices/lab_pin.sym} -80 130 0 0 {name=l_M6_S sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -80 100 0 0 {name=l_M6_B sig_type=std_logic lab=vss}
-T {well capacitor, 1 pF of inverted gate. With the hold it puts the filter corner at 25 to 110 Hz, and it takes the pair's switching charge with a few mV on nw. L 5 keeps its channel's own corner above 100 MHz} -10 60 0 0 0.2 0.2 {}
+T {well capacitor, 1 pF of inverted gate. With the hold it puts the filter corner at 20 to 100 Hz, and it takes the pair's switching charge with a few mV on nw. L 5 keeps its channel's own corner above 100 MHz} -10 60 0 0 0.2 0.2 {}

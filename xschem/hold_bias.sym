@@ -1,0 +1,27 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -40 60 -40 {}
+L 4 60 -40 60 40 {}
+L 4 60 40 -60 40 {}
+L 4 -60 40 -60 -40 {}
+T {@symname} -50 -60 0 0 0.25 0.25 {}
+T {@name} -50 45 0 0 0.2 0.2 {}
+B 5 -82.5 -23 -77.5 -17 {name=vdd dir=inout}
+L 4 -80 -20 -60 -20 {}
+T {vdd} -55 -27 0 0 0.2 0.2 {}
+B 5 -82.5 -3 -77.5 3 {name=vss dir=inout}
+L 4 -80 0 -60 0 {}
+T {vss} -55 -7 0 0 0.2 0.2 {}
+B 5 -82.5 17 -77.5 23 {name=ibias dir=in}
+L 4 -80 20 -60 20 {}
+T {ibias} -55 13 0 0 0.2 0.2 {}
+B 5 77.5 -23 82.5 -17 {name=vh dir=out}
+L 4 60 -20 80 -20 {}
+T {vh} 55 -27 0 1 0.2 0.2 {}
