@@ -1,4 +1,5 @@
 * Bias loop response, preamp tail current after a step of the bench bias current
+* The tail current is read in the preamp's ground return, without the vbp diode's leg.
 .param step=0.1u
 .option method=gear
 

@@ -12,10 +12,11 @@ cpd inp 0 30f
 xcap inp 0 pd_cap
 
 * DEVICE UNDER TEST AND ITS LOAD
-* The preamp is fed through a 0 V source, so its supply current is the tail
-* current. The leaves are placed as in the comparator subcircuit.
-vprobe vdd vdd_preamp 0
-xpreamp vdd_preamp 0 inp inn pre vbp preamp
+* The preamp returns to ground through a 0 V source, which carries the tail
+* current alone: the vbp diode's current leaves through vbp into the bias.
+* The leaves are placed as in the comparator subcircuit.
+vprobe vss_preamp 0 0
+xpreamp vdd vss_preamp inp inn pre vbp vdd preamp
 cpre pre 0 2f
 xgain vdd 0 pre comp vbp gain_stage
 xload comp 0 0 vdd vdd comp_buf sky130_fd_sc_hd__buf_1

@@ -5,10 +5,8 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 * BIAS
-* One 3/2 pfet diode at the bias leg's 1/6 uA, as in the bias cell, so the
-* 22-unit tail runs at its design current. The leg current itself comes
-* from the bias cell in the channel.
-xdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* The bias leg's 1/6 uA into the preamp's own vbp diode, so the 22-unit
+* tail runs at its design current. In the channel the bias cell sinks it.
 ileg vbp 0 0.167u
 
 * INPUTS
@@ -18,7 +16,7 @@ vinn inn 0 dc 0.6 ac 0.5 180
 
 * PREAMP AND ITS LOAD
 * The gain stage's common-source gate loads out.
-xdut vdd vss inp inn out vbp preamp
+xdut vdd vss inp inn out vbp vdd preamp
 xload vdd out vss vss sky130_fd_pr__nfet_01v8_lvt L=0.25 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
 
 * PAIR REPLICA

@@ -11,8 +11,9 @@ xbias vdd 0 ibias vbp bias
 * PREAMP, LOADED BY THE GAIN STAGE
 vinn inn 0 0.6
 vinp inp 0 0.6
-vprobe vdd vdd_preamp 0
-xdut vdd_preamp 0 inp inn pre vbp preamp
+* The ground return carries the tail current, without the vbp diode's.
+vprobe vss_preamp 0 0
+xdut vdd vss_preamp inp inn pre vbp vdd preamp
 cpre pre 0 2f
 xgain vdd 0 pre comp vbp gain_stage
 xload comp 0 0 vdd vdd comp_buf sky130_fd_sc_hd__buf_1

@@ -1,6 +1,7 @@
 * Power-up of the bias and comparator, preamp tail current settling
 * Design tail current: 1 uA into six bias units gives 1/6 uA in the one-unit vbp leg,
-* and the tail is 22 units of the vbp diode, so 22/6 uA = 3.667 uA.
+* and the tail is 22 units of the vbp diode, so 22/6 uA = 3.667 uA. vprobe sits in
+* the preamp's ground return, so it reads the tail alone, without the diode's leg.
 .param ramp=1u start=0
 .option method=gear
 
@@ -18,7 +19,7 @@ xbias vdd 0 ibias vbp bias
 * the supply. The values follow the supply's starting level, so they agree with
 * the all-zero operating point of the ramp runs and only the run with uic
 * starts from the state with the supply already up.
-.ic v(vdd)={start} v(vdd_preamp)={start} v(ibias)=0 v(xbias.a)=0 v(xbias.b)=0 v(xbias.vcas)=0
+.ic v(vdd)={start} v(ibias)=0 v(xbias.a)=0 v(xbias.b)=0 v(xbias.vcas)=0
 + v(xbias.pc)={start} v(vbp)={start}
 
 .control

@@ -61,12 +61,12 @@ set row_b [top cascode]
 # contact faces the mirror's gate strap and its drain leaves upwards.
 place start $nfet ndc 0 $row_a {w 0.5 l 8 nf 1 guard 1 topc 0 botc 1 gbc 0}
 
-# PFET ROW AND CASCODE-GATE DIODE
+# BRANCH PAIR AND CASCODE-GATE DIODE
 # The branch pair sits above the start device, so that pc runs straight up
 # from its drain. The cascode-gate diode stands on the cascode ring with its
 # drain under the pair's vcas column, offset to clear the pair's gate
 # contact.
-set pair_shape {w 0.5 l 2 nf 2 guard 1 topc 0 botc 1 grc 0}
+set pair_shape {w 0.5 l 2 nf 2 guard 1 topc 0 botc 1 viagt 100}
 set pair_probe [probe $pfet pdc $pair_shape]
 set pad_right [expr {[lindex [dict get $pair_probe gates] 1] + [dict get $pair_probe pad_half]}]
 set vcas_x [expr {$pad_right + 0.14 + 0.115}]
@@ -76,9 +76,6 @@ place vcas_diode $nfet ndc [expr {$vcas_x - [lindex [dict get $diode_probe colum
 
 set pfet_y [expr {[top vcas_diode] + $gap}]
 place pair $pfet pdc 0 $pfet_y $pair_shape
-place vbp_diode $pfet pdc [right pair] $pfet_y {w 3 l 2 nf 1 guard 1 topc 0 botc 1 glc 0 viagt 100}
-paint_box nwell -0.265 [expr {$pfet_y - 0.265}] [expr {[right vbp_diode] + 0.265}] \
-    [expr {[top vbp_diode] + 0.265}]
 
 # EDGES AND RAILS
 # Channel for the vertical joins on metal1, right of the arrays
@@ -90,7 +87,7 @@ foreach net $channel {
     incr index
 }
 set right_edge [expr {$join(vbp) + 0.4}]
-set vdd_y [top vbp_diode]
+set vdd_y [top pair]
 horizontal metal1 0 $left $right_edge
 horizontal metal1 $vdd_y $left $right_edge
 
@@ -108,7 +105,6 @@ foreach unit $units {
 tie_to_ring start 1 right
 tie_to_ring vcas_diode 1 right
 tie_up pair 1
-tie_to_ring vbp_diode 1 right
 
 # MIRROR DRAINS AND CASCODE TERMINALS
 # Metal2 lines over each array reach the joins in the channel.
@@ -169,12 +165,9 @@ paint_box metal1 [expr {$pc_x - 0.115}] [get pair bottom_y1] \
     [expr {[gate pair 1] + [get pair pad_half]}] [get pair bottom_y2]
 
 # VBP
-set vbp_y [expr {[get vbp_diode column_y2] - 0.4}]
-set vbp_x [column vbp_diode 0]
-paint_box metal1 [expr {$vbp_x - 0.115}] [get vbp_diode bottom_y1] \
-    [expr {[gate vbp_diode 0] - [get vbp_diode pad_half] + 0.1}] [get vbp_diode bottom_y2]
-vertical metal1 $vbp_x [get vbp_diode bottom_y1] [get vbp_diode column_y1]
-via1_at $vbp_x $vbp_y
+# The output cascode's drain leaves on the left edge, over the branch pair,
+# towards the vbp diode in the preamp.
+set vbp_y [middle pair]
 horizontal metal2 $vbp_y $left [expr {$join(vbp) + 0.16}]
 
 # CHANNEL JOINS

@@ -49,7 +49,7 @@ set leaf_ports {
     reset_switch {vdd pd rst vss}
     pd_cap {pd vss}
     ref_select {vdd vss vref1 vref2 sel out}
-    preamp {vdd vss inp inn out vbp}
+    preamp {vdd vss inp inn out vbp nw}
     gain_stage {vdd vss in out vbp}
     bias {vdd vss ibias vbp}
 }
@@ -275,6 +275,14 @@ paint_box metal3 [expr {$riser_x - $strap_half}] [expr {$gain_vdd_y - 0.2}] \
     [expr {$riser_x + $strap_half}] [expr {$bias_vdd_y + 0.2}]
 stack_row [expr {$riser_x - 0.25}] [expr {$riser_x + 0.25}] $gain_vdd_y 3
 stack_row [expr {$riser_x - 0.25}] [expr {$riser_x + 0.25}] $bias_vdd_y 3
+
+# PAIR WELL
+# The pair's well tap rises from the preamp on metal3 and joins the supply
+# strap just above it.
+set nw_x [at_x preamp nw]
+set nw_strap_y [expr {$preamp_vdd_y + 0.7}]
+vline metal3 $nw_x [at_y preamp nw] [expr {$nw_strap_y + 0.16}] 0.15
+stack_at $nw_x $nw_strap_y 3
 
 # PORTS
 # Labels on top-cell metal in the order of the schematic's ports; vsel and

@@ -1,6 +1,7 @@
 set tail_width 3
 set tail_length 2
-set tail_fingers 6                    ;# four rows, 22 units and 2 dummies
+set tail_fingers 7                    ;# per row
+set tail_rows 5
 set pair_width 5                      ;# per finger, 4 fingers a side
 set pair_length 1
 set mirror_width 3                    ;# per finger, 4 fingers a side
@@ -97,8 +98,8 @@ proc columns {instance contact count} {
 # only. The pair's and the mirror's contact columns carry no metal1 beyond
 # one contact under each bar they join: full-length metal1 columns added
 # about 1.5 fF from dn and from out to the neighbouring columns.
-set tail_options [list w $tail_width l $tail_length nf $tail_fingers m 4 \
-    guard 1 viagt 100 viagb 100]
+set tail_options [list w $tail_width l $tail_length nf $tail_fingers m $tail_rows \
+    guard 1 viagt 100 viagb 100 viagate 0]
 set pair_options [list w $pair_width l $pair_length nf 10 guard 1 viagr 100 \
     viasrc 0 viadrn 0]
 set piece_options [list w $mirror_width l $mirror_length nf 2 guard 1 \
@@ -116,8 +117,8 @@ lassign [probe sky130_fd_pr__res_high_po_0p35 {*}$resistor_options] resistor_w r
 
 # FLOORPLAN
 # One column under the tail: pair, mirror, resistors, centred on the pair.
-# Four tail rows keep the cell about as wide as the pair, so that inp, inn
-# and out leave it after a short run.
+# Seven fingers a row keep the tail little wider than the pair, so that inp,
+# inn and out leave the cell after a short run.
 set mirror_w [expr {4 * $piece_w + 2 * $end_w}]
 set centre_x [expr {$pair_w / 2.0}]
 set mirror_x [expr {$centre_x - $mirror_w / 2.0}]
@@ -146,69 +147,132 @@ place resistors sky130_fd_pr__res_high_po_0p35 $resistor_x $resistor_y {*}$resis
 
 lassign [ring tail] - tail_ring_y1 tail_ring_x2 tail_ring_y2
 set cell_left [lindex [extent_in nwell -1 $tail_y 1 $tail_ring_y2] 0]
+set cell_top [lindex [extent_in nwell 1 [expr {$tail_ring_y2 - 1}] 2 [expr {$tail_ring_y2 + 1}]] 3]
 set cell_right [lindex [extent_in nwell [expr {$tail_ring_x2 - 1}] $tail_y \
     [expr {$tail_ring_x2 + 1}] $tail_ring_y2] 2]
 
 # TAIL
-# Four rows of six fingers, 22 on vbp. Rows 1 and 2 run vdd, tail, vdd ...
-# vdd. In rows 3 and 4 the last column is tail as well, so the last finger
-# there is a dummy with its gate on tail. Each row has a vdd bar and a tail
-# bar in metal2. The vdd bars meet a metal2 line over the ring's left side,
-# which lands on the ring's top and bottom, and the tail bars meet a riser
-# over its right side.
-set tail_columns [columns tail pdc 7]
+# Five rows of seven fingers, with the vbp diode as the centre finger of the
+# centre row. Every row ends in a dummy and the diode has a dummy on each side
+# gated off from vdd, so the 22 tail units lie point-symmetrically about the
+# diode, 11 with their source on each side. Column nets, top row first:
+set tail_nets {
+    {tail tail vdd tail vdd tail vdd vdd}
+    {tail tail vdd tail vdd tail vdd vdd}
+    {tail tail vdd vdd vbp vdd tail tail}
+    {vdd vdd tail vdd tail vdd tail tail}
+    {vdd vdd tail vdd tail vdd tail tail}
+}
+# Dummy gates, each tied to a column beside it: row, finger, column
+set tail_ties {
+    0 0 0  0 6 7  1 0 0  1 6 7
+    2 0 0  2 2 2  2 4 5  2 6 7
+    3 0 0  3 6 7  4 0 0  4 6 7
+}
+
+set tail_columns [columns tail pdc [expr {$tail_fingers + 1}]]
 lassign [extent tail pdc] - tail_c1 - tail_c2
 set row_height [expr {$tail_width - 0.12}]
-set row_pitch [expr {($tail_c2 - $tail_c1 - $row_height) / 3.0}]
+set row_pitch [expr {($tail_c2 - $tail_c1 - $row_height) / ($tail_rows - 1)}]
+set last_column [lindex $tail_columns end]
 set riser_x $tail_ring_x2
+set tail_pad_half [expr {$tail_length / 2.0}]
+
+proc dummy {row finger} {
+    foreach {tie_row tie_finger -} $::tail_ties {
+        if {$tie_row == $row && $tie_finger == $finger} { return 1 }
+    }
+    return 0
+}
+
+proc tail_gate {finger} {
+    return [expr {([lindex $::tail_columns $finger] + [lindex $::tail_columns [expr {$finger + 1}]]) / 2.0}]
+}
+
+# Centre line of a row's gate contacts above (top) or below (bottom) its
+# diffusion
+proc pad_y {row side} {
+    set top [expr {$::tail_c2 - $row * $::row_pitch}]
+    if {$side eq "top"} {
+        lassign [extent_in pc [lindex $::tail_columns 0] [expr {$top + 0.1}] \
+            $::last_column [expr {$top + 0.6}]] - y1 - y2
+    } else {
+        set bottom [expr {$top - $::row_height}]
+        lassign [extent_in pc [lindex $::tail_columns 0] [expr {$bottom - 0.6}] \
+            $::last_column [expr {$bottom - 0.1}]] - y1 - y2
+    }
+    return [expr {($y1 + $y2) / 2.0}]
+}
+
+# The generator draws the gate contacts without metal, so each pad that is
+# used gets its own mcon and metal1 here.
+proc pad_contact {row finger side} {
+    centre_box [tail_gate $finger] [pad_y $row $side] [expr {$::tail_pad_half - 0.06}] 0.085
+    sky130::mcon_draw horz
+}
+
+# A column's metal1 continued past the end of its diffusion to a pad row
+proc column_to {row column side} {
+    set top [expr {$::tail_c2 - $row * $::row_pitch}]
+    set end [expr {$side eq "top" ? $top + 0.06 : $top - $::row_height - 0.06}]
+    vline metal1 [lindex $::tail_columns $column] $end [pad_y $row $side] 0.115
+}
+
+# Supply and tail bars in metal2 on every row. The vdd bars meet a metal2
+# line over the ring's left side, which lands on the ring's top and bottom,
+# and the tail bars meet a riser over its right side.
 vline metal2 0 $tail_ring_y1 $tail_ring_y2 0.16
 via1_at 0 $tail_ring_y1 x
 via1_at 0 $tail_ring_y2 x
-for {set row 0} {$row < 4} {incr row} {
+for {set row 0} {$row < $tail_rows} {incr row} {
     set top [expr {$tail_c2 - $row * $row_pitch}]
-    set row_top($row) $top
     set vdd_y [expr {$top - 0.5}]
     set tail_bar_y [expr {$top - $row_height + 0.5}]
     if {$row == 0} { set riser_top $tail_bar_y }
-    set vdd_columns {0 2 4 6}
-    set tail_net_columns {1 3 5}
-    if {$row >= 2} {
-        set vdd_columns {0 2 4}
-        set tail_net_columns {1 3 5 6}
-    }
+    set nets [lindex $tail_nets $row]
+    set vdd_columns [lsearch -all $nets vdd]
+    set tail_net_columns [lsearch -all $nets tail]
     hline metal2 0 [lindex $tail_columns [lindex $vdd_columns end]] $vdd_y 0.16
     foreach k $vdd_columns { via1_at [lindex $tail_columns $k] $vdd_y y }
-    hline metal2 [lindex $tail_columns 1] $riser_x $tail_bar_y 0.16
+    hline metal2 [lindex $tail_columns [lindex $tail_net_columns 0]] $riser_x $tail_bar_y 0.16
     foreach k $tail_net_columns { via1_at [lindex $tail_columns $k] $tail_bar_y y }
 }
 
-# vbp joins the pads between rows 1 and 2 and between rows 3 and 4. The
-# two bars meet over the ring's left side, and the upper one leaves on the
-# right.
-set last_column [lindex $tail_columns end]
-set dummy_gate [expr {([lindex $tail_columns 5] + $last_column) / 2.0}]
-set pad_half [expr {$tail_length / 2.0 - 0.02}]
-foreach {upper lower} {0 1 2 3} {
-    set gap_y1 [expr {$row_top($lower) + 0.01}]
-    set gap_y2 [expr {$row_top($upper) - $row_height - 0.01}]
-    lassign [extent_in pc [lindex $tail_columns 0] $gap_y1 $last_column $gap_y2] \
-        pad_x1 pad_y1 pad_x2 pad_y2
-    set bar_y1 [expr {$pad_y1 - 0.03}]
-    set bar_y2 [expr {$pad_y2 + 0.03}]
-    set vbp_y($upper) [expr {($bar_y1 + $bar_y2) / 2.0}]
-    if {$upper == 0} {
-        paint_box metal1 -0.115 $bar_y1 $cell_right $bar_y2
-    } else {
-        # Dummy pads to the last column, vbp pads stop short of them
-        set last_gate [expr {([lindex $tail_columns 4] + [lindex $tail_columns 5]) / 2.0}]
-        paint_box metal1 -0.115 $bar_y1 [expr {$last_gate + $pad_half}] $bar_y2
-        paint_box metal1 [expr {$dummy_gate - $pad_half}] $bar_y1 \
-            [expr {$last_column + 0.115}] $bar_y2
-        paint_box metal1 [expr {$last_column - 0.115}] [expr {$row_top($lower) - 0.1}] \
-            [expr {$last_column + 0.115}] [expr {$row_top($upper) - $row_height + 0.1}]
-    }
+# DUMMY GATES
+# Rows 0 to 2 tie theirs on the top pads, rows 3 and 4 on the bottom ones,
+# away from the vbp bars.
+foreach {row finger column} $tail_ties {
+    set side [expr {$row < 3 ? "top" : "bottom"}]
+    pad_contact $row $finger $side
+    column_to $row $column $side
+    set y [pad_y $row $side]
+    paint_box metal1 [lindex $tail_columns $column] [expr {$y - 0.115}] [tail_gate $finger] [expr {$y + 0.115}]
 }
-vline metal1 0 $vbp_y(0) $vbp_y(2) 0.115
+
+# VBP
+# A metal1 bar across each gap between rows 0 and 1, 2 and 3, and 3 and 4
+# covers the inner fingers' pads on both sides, with contacts on the vbp
+# gates only. The bars meet over the ring's left side and the upper one
+# leaves on the right, each along a pad row that carries no dummy tie.
+set last_inner [expr {$tail_fingers - 2}]
+set bar_x1 [expr {[tail_gate 1] - $tail_pad_half}]
+set bar_x2 [expr {[tail_gate $last_inner] + $tail_pad_half}]
+foreach {upper lower run} {0 1 upper 2 3 upper 3 4 lower} {
+    set upper_y [pad_y $upper bottom]
+    set lower_y [pad_y $lower top]
+    paint_box metal1 $bar_x1 [expr {$lower_y - 0.115}] $bar_x2 [expr {$upper_y + 0.115}]
+    for {set finger 1} {$finger <= $last_inner} {incr finger} {
+        if {![dummy $upper $finger]} { pad_contact $upper $finger bottom }
+        if {![dummy $lower $finger]} { pad_contact $lower $finger top }
+    }
+    set vbp_y($upper) [set ${run}_y]
+    hline metal1 -0.115 $bar_x1 $vbp_y($upper) 0.115
+}
+paint_box metal1 $bar_x2 [expr {$vbp_y(0) - 0.115}] $cell_right [expr {$vbp_y(0) + 0.115}]
+vline metal1 0 $vbp_y(0) $vbp_y(3) 0.115
+
+# The diode's drain column joins the bar below it.
+column_to 2 [lsearch [lindex $tail_nets 2] vbp] bottom
 
 # PAIR
 # Ten fingers: dummy, A A, B B, B B, A A, dummy. A (inp) gates are strapped
@@ -269,9 +333,16 @@ paint_box metal1 [expr {[pair_gate 4] - $pad_half}] [expr {$pair_bottom_pad - 0.
 vline metal1 [pair_gate 4] $pair_bottom_pad $inn_y 0.1
 paint_box metal1 $cell_left [expr {$inn_y - 0.1}] [expr {[pair_gate 4] + 0.1}] [expr {$inn_y + 0.1}]
 
-# Well tie: the ring's right side up to the tail's ring
+# WELL TAP
+# The pair's ring is the tap of its own well, nw. It leaves on metal3 over
+# the tail to the top edge, where the supply strap runs in the channel.
 lassign [ring pair] - - pair_ring_x2
-vline metal1 $pair_ring_x2 $pair_middle $tail_y 0.115
+set nw_x [expr {($pair_ring_x2 + $tail_ring_x2) / 2.0}]
+hline metal1 $pair_ring_x2 $nw_x $pair_middle 0.115
+via1_at $nw_x $pair_middle x
+centre_box $nw_x $pair_middle 0.14 0.14
+sky130::via2_draw
+paint_box metal3 [expr {$nw_x - 0.15}] [expr {$pair_middle - 0.15}] [expr {$nw_x + 0.15}] $cell_top
 
 # MIRROR
 # Pieces A B B A with their own source diffusions, an end dummy on each
@@ -391,7 +462,8 @@ foreach {net layer x y} [list \
     inp metal1 [expr {$cell_left + 0.2}] $inp_y \
     inn metal1 [expr {$cell_left + 0.2}] $inn_y \
     out metal1 [expr {$cell_right - 0.2}] $out_y \
-    vbp metal1 [expr {$cell_right - 0.2}] $vbp_y(0)] {
+    vbp metal1 [expr {$cell_right - 0.2}] $vbp_y(0) \
+    nw metal3 $nw_x [expr {$cell_top - 0.2}]] {
     centre_box $x $y 0.05 0.05
     label $net c $layer
     port make $index

@@ -9,6 +9,6 @@
 xreset vdd pd rst vss reset_switch
 xcap pd vss pd_cap
 xselect vdd vss vref1 vref2 sel vsel ref_select
-xcomparator vdd vss pd vsel comp vbp comparator
+xcomparator vdd vss pd vsel comp vbp vdd comparator
 xbias vdd vss ibias vbp bias
 .ends channel

@@ -2,7 +2,7 @@
 .include ../build/xschem/preamp.spice
 .include ../build/xschem/gain_stage.spice
 
-.subckt comparator vdd vss inp inn comp vbp
-x1 vdd vss inp inn pre vbp preamp
+.subckt comparator vdd vss inp inn comp vbp nw
+x1 vdd vss inp inn pre vbp nw preamp
 x2 vdd vss pre comp vbp gain_stage
 .ends

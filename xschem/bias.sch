@@ -83,26 +83,7 @@ C {devices/lab_pin.sym} 120 -180 0 0 {name=l_M4_D sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 80 -150 0 1 {name=l_M4_G sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 120 -120 0 0 {name=l_M4_S sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 120 -150 0 0 {name=l_M4_B sig_type=std_logic lab=vss}
-T {output cascode, lvt, one unit of M2} 190 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -400 0 0 {name=M5
-W=3
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 120 -370 0 0 {name=l_M5_D sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 80 -400 0 1 {name=l_M5_G sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 120 -430 0 0 {name=l_M5_S sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 120 -400 0 0 {name=l_M5_B sig_type=std_logic lab=vdd}
-T {pfet diode, the 3/2 unit of the tail and the gain-stage load, 0.167 uA sets vbp. L 2 for output resistance in the tail} 190 -440 0 0 0.2 0.2 {}
+T {output cascode, lvt, one unit of M2. Its drain is vbp, which sinks the leg current from the vbp diode inside the preamp} 190 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 0 {name=M6
 W=0.5
 L=8

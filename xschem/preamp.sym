@@ -24,7 +24,10 @@ L 4 -80 -40 -60 -40 {}
 B 5 -82.5 -42.5 -77.5 -37.5 {name=out dir=out}
 T {out} -55 -46 0 0 0.2 0.2 {}
 L 4 -80 -20 -60 -20 {}
-B 5 -82.5 -22.5 -77.5 -17.5 {name=vbp dir=in}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=vbp dir=inout}
 T {vbp} -55 -26 0 0 0.2 0.2 {}
+L 4 -80 0 -60 0 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=nw dir=inout}
+T {nw} -55 -6 0 0 0.2 0.2 {}
 T {@symname} -40 145 0 0 0.25 0.25 {}
 T {@name} -40 -165 0 0 0.25 0.25 {}
