@@ -6,7 +6,23 @@ NESTIC interval spread at 10 nA, one mismatch sample
 .tran 0.2n {tstop} 0 2n
 
 .control
+* The preamp's tail units by their names in the extracted channel. The post
+* script checks the list against the netlist as run.
+set tail_units = ( x6 x13 x16 x23 x24 x26 x32 x35 x36 x55 x57 x59 x63 x64 x65 x68 x71 x79 x81 x84 x87 x90 )
+foreach unit $tail_units
+  save @m.xchannel.{$unit}.msky130_fd_pr__pfet_01v8[id]
+end
 run
 write mismatch.raw v(pd) v(rst) v(comp) v(sel) v(done) v(early) v(stuck) v(xchannel.vsel) v(code)
+
+* Each unit's mean current from 2.5 us to 3.5 us, after the reset and before the first trip
+let window = time ge 2.5u and time le 3.5u
+let window_length = integ(window)
+echo > tail_units.txt
+foreach unit $tail_units
+  let unit_charge = integ(abs(@m.xchannel.{$unit}.msky130_fd_pr__pfet_01v8[id]) * window)
+  let unit_mean = unit_charge[length(unit_charge) - 1] / window_length[length(window_length) - 1]
+  echo $unit $&unit_mean >> tail_units.txt
+end
 .endc
 .end

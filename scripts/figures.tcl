@@ -40,6 +40,97 @@ proc figures::mismatch {run} {
     return $figures
 }
 
+# Sum of the mean currents of the preamp's tail units, in amperes. The deck
+# writes a line for each unit it probed, with its name and current. The
+# netlist as run gives the units of the subcircuit: pfet_01v8 devices with
+# the gate on vbp between vdd and the tail net. Both lists must agree, so a
+# renumbered extraction fails instead of summing other devices.
+proc figures::tail_current {units_path netlist_path subcircuit tail_net} {
+    set currents [dict create]
+    foreach line [split [ReadFile $units_path] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0} {
+            continue
+        }
+        lassign $words name current
+        if {[llength $words] != 2 || ![measure::Finite $current] || $current < 0} {
+            error "$units_path: unreadable unit line \"$line\""
+        }
+        set name [string tolower $name]
+        if {[dict exists $currents $name]} {
+            error "$units_path: unit $name appears twice"
+        }
+        dict set currents $name $current
+    }
+
+    set units [TailUnits $netlist_path $subcircuit $tail_net]
+    set missing {}
+    foreach name $units {
+        if {![dict exists $currents $name]} {
+            lappend missing $name
+        }
+    }
+    set extra {}
+    foreach name [dict keys $currents] {
+        if {$name ni $units} {
+            lappend extra $name
+        }
+    }
+    if {[llength $missing] > 0 || [llength $extra] > 0} {
+        error "$units_path does not list the tail units of $subcircuit in $netlist_path:\
+            missing [list $missing], not tail units [list $extra]"
+    }
+    tcl::mathop::+ {*}[dict values $currents]
+}
+
+proc figures::ReadFile {path} {
+    if {![file isfile $path]} {
+        error "$path not found"
+    }
+    set channel [open $path r]
+    try {
+        return [read $channel]
+    } finally {
+        close $channel
+    }
+}
+
+# Names of a subcircuit's tail units, in lower case
+proc figures::TailUnits {netlist_path subcircuit tail_net} {
+    set text [string map {"\n+" " "} [ReadFile $netlist_path]]
+    set inside 0
+    set found 0
+    set units {}
+    foreach line [split $text \n] {
+        set words [string tolower [regexp -all -inline {\S+} $line]]
+        if {[lindex $words 0] eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq [string tolower $subcircuit]}]
+            incr found $inside
+            continue
+        }
+        if {[lindex $words 0] eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || ![string match x* [lindex $words 0]] || [llength $words] < 6} {
+            continue
+        }
+        lassign $words name drain gate source - model
+        set ends [lsort [list $drain $source]]
+        if {$model eq "sky130_fd_pr__pfet_01v8" && $gate eq "vbp"
+                && $ends eq [lsort [list vdd [string tolower $tail_net]]]} {
+            lappend units $name
+        }
+    }
+    if {$found == 0} {
+        error "$netlist_path holds no subcircuit $subcircuit"
+    }
+    if {[llength $units] == 0} {
+        error "$subcircuit in $netlist_path has no tail unit on $tail_net"
+    }
+    return $units
+}
+
 # Runs is a dictionary from photocurrent in nA to its run.
 proc figures::linearity {runs} {
     if {[dict size $runs] < 2} {

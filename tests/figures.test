@@ -210,6 +210,66 @@ test mismatch-1 {trip offsets and delays against each reference} -body {
     trip2_delay_ns 20.5 1e-6
 }
 
+# TAIL CURRENT
+# The case netlist's channel holds three tail units, x3, x7 and x12 (the
+# last on a continued line), beside the vbp diode, its dummy, a load gated
+# from another net, a shorted dummy, pair devices and a unit of another
+# subcircuit. The units file lists 160, 170 and 180 nA.
+set tail_netlist [file join $root tests cases tail_netlist.spice]
+set tail_units [file join $root tests cases tail_units.txt]
+
+proc units_file {name text} {
+    set path [file join $::folder $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc tail {units {subcircuit channel} {net xcomparator_x1_tail}} {
+    figures::tail_current $units $::tail_netlist $subcircuit $net
+}
+
+test tail-1 {three units sum to 510 nA} -body {
+    format %.6g [expr {[tail $tail_units] * 1e9}]
+} -result 510
+
+test tail-2 {names in either case and in any order} -body {
+    format %.6g [expr {[tail [units_file either "X12 1.8e-7\nx3 1.6e-7\nX7 1.7e-7\n"]] * 1e9}]
+} -result 510
+
+test tail-3 {a unit left out fails and is named} -body {
+    tail [units_file short "x3 1.6e-7\nx7 1.7e-7\n"]
+} -returnCodes error -match glob -result {*missing x12, not tail units {}}
+
+test tail-4 {the vbp diode in place of a unit fails} -body {
+    tail [units_file diode "x3 1.6e-7\nx7 1.7e-7\nx5 1.8e-7\n"]
+} -returnCodes error -match glob -result {*missing x12, not tail units x5}
+
+test tail-5 {a garbled current fails} -body {
+    tail [units_file garbled "x3 1.6e-7\nx7 1,7e-7\nx12 1.8e-7\n"]
+} -returnCodes error -match glob -result {*unreadable unit line "x7 1,7e-7"}
+
+test tail-6 {a negative current fails} -body {
+    tail [units_file negative "x3 1.6e-7\nx7 -1.7e-7\nx12 1.8e-7\n"]
+} -returnCodes error -match glob -result {*unreadable unit line "x7 -1.7e-7"}
+
+test tail-7 {a unit listed twice fails} -body {
+    tail [units_file twice "x3 1.6e-7\nx7 1.7e-7\nx12 1.8e-7\nx7 1.7e-7\n"]
+} -returnCodes error -match glob -result {*unit x7 appears twice}
+
+test tail-8 {a missing units file fails} -body {
+    tail [file join $folder no_units.txt]
+} -returnCodes error -match glob -result {*no_units.txt not found}
+
+test tail-9 {a netlist without the subcircuit fails} -body {
+    tail $tail_units comparator
+} -returnCodes error -match glob -result {*holds no subcircuit comparator}
+
+test tail-10 {another tail net finds no unit} -body {
+    tail $tail_units channel xcomparator_x1_dn
+} -returnCodes error -match glob -result {channel in * has no tail unit on xcomparator_x1_dn}
+
 # PRINTING
 test print-1 {figures print in order, one a line} -body {
     figures::print [dict create b_mv 2.5 a_ns 1000]

@@ -136,12 +136,31 @@ test linearity-1 {linearity reads each current's run} -body {
     interval_10na_ns 2814 deviation_pct 2}
 
 # MISMATCH
-test mismatch-1 {mismatch prints the intervals and each trip's offset and delay} -body {
-    set runs [case mismatch]
+# The run folder holds the netlist and the tail units of the figures test,
+# 510 nA in all.
+proc mismatch_case {name args} {
+    set runs [case $name]
     channel::write [file join $runs mismatch.raw] {4.0124e-6 6.0204e-6} -stop 6.2e-6 \
         -pd {$t < 2e-6 ? 1.0 : 1.0 - 0.2e6 * ($t - 2e-6)}
-    post mismatch $runs 1.8
+    foreach {file copy} {tail_netlist.spice cells.spice tail_units.txt tail_units.txt} {
+        if {$copy ni $args} {
+            file copy [file join $::root tests cases $file] [file join $runs $copy]
+        }
+    }
+    return $runs
+}
+
+test mismatch-1 {mismatch prints the intervals, each trip's offset and delay, and the tail current} -body {
+    post mismatch [mismatch_case mismatch] 1.8
 } -match printed -result {0 interval_ns 2008 single_interval_ns 2012 trip1_offset_mv -2.5
-    trip1_delay_ns 12.5 trip2_offset_mv -4.1 trip2_delay_ns 20.5}
+    trip1_delay_ns 12.5 trip2_offset_mv -4.1 trip2_delay_ns 20.5 tail_ua 0.51}
+
+test mismatch-2 {a run without its tail units fails} -body {
+    lindex [post mismatch [mismatch_case no_units tail_units.txt] 1.8] 0
+} -result 1
+
+test mismatch-3 {a run without its netlist fails} -body {
+    lindex [post mismatch [mismatch_case no_netlist cells.spice] 1.8] 0
+} -result 1
 
 cleanupTests
