@@ -294,7 +294,7 @@ bias its 1 uA input and a 0.17 uA leg for ``vbp``.
 .. image:: channel_layout.png
    :alt: The drawn analog channel
 
-The analog channel is 60.0 x 52.1 um (3125 um2), made by ``make layout``
+The analog channel is 62.3 x 56.2 um (3504 um2), made by ``make layout``
 from the Magic Tcl scripts in ``layout/``. The sequencer and counter place
 and route in the stock OpenROAD flow for sky130hd as 227 cells with
 2,313 um2 of cell area in a core of 4,414 um2, in the ``flow`` bench of the
