@@ -1,6 +1,8 @@
 * Comparator input-referred noise at the trip point, in the analog channel
 .param vref=0.6
-.option method=gear
+* The pair's well is held by a few pA between resets, and ngspice's default
+* gmin of 1e-12 S a junction would pull it off vdd in the operating point.
+.option method=gear gmin=1e-18
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}

@@ -1,5 +1,7 @@
 NESTIC supply ripple reaching the photodiode node between the trips
-.option method=gear
+* The pair's well is held by a few pA between resets, and ngspice's default
+* gmin of 1e-12 S a junction would pull it off vdd in the operating point.
+.option method=gear gmin=1e-18
 
 * SUPPLY AND BIAS
 vdd vdd 0 dc {vdd} ac 1

@@ -52,6 +52,8 @@ set leaf_ports {
     preamp {vdd vss inp inn out vbp nw}
     gain_stage {vdd vss in out vbp}
     bias {vdd vss ibias vbp}
+    well_filter {vdd vss rst vh nw}
+    hold_bias {vdd vss ibias vh}
 }
 set first 1
 foreach {leaf ports} $leaf_ports {
@@ -129,9 +131,17 @@ set select_x [expr {$preamp_left - 1.37 - [edge ref_select right]}]
 set select_y [expr {$inn_y - $select_exit}]
 set origin(ref_select) [list $select_x $select_y]
 
+# The well filter and its hold bias stand in a column right of the gain
+# stage, under the bias: the filter on the vss strap, the hold bias with
+# its vdd rail level with the gain stage's.
+set column_x [expr {$gain_x + [edge gain_stage right] + 3.1}]
+set origin(well_filter) [list $column_x [expr {-0.5}]]
+set gain_vdd_level [expr {$gain_y + [leaf_y gain_stage vdd]}]
+set origin(hold_bias) [list $column_x [expr {$gain_vdd_level - [leaf_y hold_bias vdd]}]]
+
 # PLACEMENT
 # Each leaf is placed once, its own origin at its final spot.
-foreach leaf {preamp gain_stage bias reset_switch pd_cap ref_select} {
+foreach leaf {preamp gain_stage bias reset_switch pd_cap ref_select well_filter hold_bias} {
     lassign $origin($leaf) x y
     set_box $x $y $x $y
     getcell $leaf child 0 0
@@ -277,12 +287,73 @@ stack_row [expr {$riser_x - 0.25}] [expr {$riser_x + 0.25}] $gain_vdd_y 3
 stack_row [expr {$riser_x - 0.25}] [expr {$riser_x + 0.25}] $bias_vdd_y 3
 
 # PAIR WELL
-# The pair's well tap rises from the preamp on metal3 and joins the supply
-# strap just above it.
-set nw_x [at_x preamp nw]
-set nw_strap_y [expr {$preamp_vdd_y + 0.7}]
-vline metal3 $nw_x [at_y preamp nw] [expr {$nw_strap_y + 0.16}] 0.15
-stack_at $nw_x $nw_strap_y 3
+# nw leaves the preamp on metal3 below the mirror and runs straight to the
+# well filter's drop to its capacitor.
+set nw_y [at_y preamp nw]
+set filter_nw_x [at_x well_filter nw]
+hline metal3 [expr {[at_x preamp nw] - 0.2}] [expr {$filter_nw_x + 0.15}] $nw_y 0.15
+via2_at $filter_nw_x $nw_y
+
+# WELL FILTER AND HOLD BIAS SUPPLIES
+# The vss strap runs on under the filter. The hold bias takes vss from the
+# bias's riser beside it, and vdd from the gain stage's rail over that
+# riser on metal2. A metal1 riser on the right carries vdd down to the
+# filter's top rail.
+set filter_right [expr {[lindex $origin(well_filter) 0] + [edge well_filter right]}]
+set hold_left [expr {[lindex $origin(hold_bias) 0] + [edge hold_bias left]}]
+set hold_right [expr {[lindex $origin(hold_bias) 0] + [edge hold_bias right]}]
+paint_box metal1 [expr {$vss_strap_right - 0.5}] $bottom_edge $filter_right [expr {[at_y well_filter vss] + 0.13}]
+set hold_vss_y [at_y hold_bias vss]
+hline metal1 [expr {$vss_strap_right - 0.2}] [expr {$hold_left + 0.3}] $hold_vss_y 0.13
+set hop_left [expr {$gain_right + 0.35}]
+set hop_right [expr {$hold_left + 1.5}]
+hline metal1 [expr {$gain_right - 0.2}] [expr {$hop_left + 0.18}] $gain_vdd_y 0.13
+stack_at $hop_left $gain_vdd_y 3
+hline metal3 [expr {$hop_left - 0.15}] [expr {$hop_right + 0.15}] $gain_vdd_y 0.15
+stack_at $hop_right $gain_vdd_y 3
+set filter_vdd_y [at_y well_filter vdd]
+set vdd_riser_x [expr {$hold_right + 0.9}]
+hline metal1 [expr {$hold_right - 0.3}] [expr {$vdd_riser_x + 0.25}] $gain_vdd_y 0.13
+paint_box metal1 [expr {$vdd_riser_x - 0.25}] [expr {$filter_vdd_y - 0.13}] \
+    [expr {$vdd_riser_x + 0.25}] [expr {$gain_vdd_y + 0.13}]
+
+# VH
+# From the hold bias's left edge down to the filter's, on metal2 beside
+# the column.
+set vh_x [expr {$hold_left - 0.25}]
+set hold_vh_y [at_y hold_bias vh]
+set filter_vh_y [at_y well_filter vh]
+set filter_vh_x [at_x well_filter vh]
+hline metal2 [expr {$vh_x - 0.13}] [expr {[at_x hold_bias vh] + 0.1}] $hold_vh_y 0.13
+vline metal2 $vh_x $filter_vh_y $hold_vh_y 0.13
+hline metal2 [expr {$vh_x - 0.13}] [expr {$filter_vh_x + 0.13}] $filter_vh_y 0.13
+hline metal1 [expr {$filter_vh_x - 0.2}] [expr {$filter_vh_x + 0.2}] $filter_vh_y 0.1
+via1_at $filter_vh_x $filter_vh_y
+
+# HOLD BIAS IBIAS
+# The hold bias's gate line joins the ibias pin on metal2, down the right
+# edge outside the bias.
+set ibias_x [expr {$right_edge + 0.35}]
+set hold_ibias_y [at_y hold_bias ibias]
+set hold_ibias_x [at_x hold_bias ibias]
+via1_at $hold_ibias_x $hold_ibias_y
+hline metal2 [expr {$hold_ibias_x - 0.13}] [expr {$ibias_x + 0.13}] $hold_ibias_y 0.13
+vline metal2 $ibias_x $hold_ibias_y [expr {$ibias_y + 0.13}] 0.13
+
+# WELL FILTER RST
+# From the rst line at the left edge up to metal4, across the channel and
+# down to the filter's inverter on the right edge.
+set rst_riser_x [expr {$vss_left_x + 1.6}]
+set filter_rst_x [at_x well_filter rst]
+set filter_rst_y [at_y well_filter rst]
+# Each stack's metal3 landing is widened to the layer's minimum area.
+foreach {x y} [list $rst_riser_x $rst_y $filter_rst_x $filter_rst_y] {
+    stack_at $x $y 4
+    centre_box $x $y 0.25 0.25
+    paint metal3
+}
+hline metal4 [expr {$rst_riser_x - 0.2}] [expr {$filter_rst_x + 0.2}] $rst_y 0.2
+vline metal4 $filter_rst_x $filter_rst_y $rst_y 0.2
 
 # PORTS
 # Labels on top-cell metal in the order of the schematic's ports; vsel and

@@ -49,7 +49,8 @@ foreach {lower upper index} {leg1 leg2 1 leg2 leg3 0 leg3 leg4 1} {
 
 # IBIAS
 # Facing gate contacts joined across each pair of rows, the two pairs
-# joined over the gates of rows 2 and 3, and a line out on the left.
+# joined over the gates of rows 2 and 3, and a line out on the right, on
+# the side of the bias's own ibias pin.
 foreach {lower upper} {leg1 leg2 leg3 leg4} {
     paint_box metal1 [expr {[gate $lower 0] - [get $lower pad_half]}] [get $lower top_y1] \
         [expr {[gate $lower 0] + [get $lower pad_half]}] [get $upper bottom_y2]
@@ -57,7 +58,7 @@ foreach {lower upper} {leg1 leg2 leg3 leg4} {
 set gate_x [gate leg2 0]
 vertical metal1 $gate_x [get leg1 top_y1] [get leg4 bottom_y2]
 set ibias_y [expr {([get leg1 top_y2] + [get leg2 bottom_y1]) / 2.0}]
-paint_box metal1 $left [expr {$ibias_y - 0.1}] [expr {[gate leg1 0] - [get leg1 pad_half] + 0.1}] [expr {$ibias_y + 0.1}]
+paint_box metal1 [expr {[gate leg1 0] + [get leg1 pad_half] - 0.1}] [expr {$ibias_y - 0.1}] $right_edge [expr {$ibias_y + 0.1}]
 
 # VDD
 # Diode sources down to the ring on local interconnect
@@ -68,7 +69,7 @@ foreach index {0 2 4 6 8} {
 
 # VH
 # Gate contacts in one bar, each drain column up into it, and the top
-# leg's left column up to it on metal2.
+# leg's left column up to it on metal2, which leaves on the left edge.
 set bar_x1 [expr {[column diode 0] - 0.2}]
 paint_box metal1 $bar_x1 [get diode top_y1] [expr {[gate diode 7] + [get diode pad_half]}] [get diode top_y2]
 foreach index {1 3 5 7} {
@@ -79,6 +80,7 @@ set vh_y [expr {([get diode top_y1] + [get diode top_y2]) / 2.0}]
 via1_at $vh_x [middle leg4] y y
 via1_at $vh_x $vh_y x x
 paint_box metal2 [expr {$vh_x - 0.13}] [middle leg4] [expr {$vh_x + 0.13}] $vh_y
+horizontal metal2 $vh_y $left $vh_x
 
 # PORTS
 # Labels go on top-cell metal, in the order of the schematic's ports.
@@ -86,8 +88,8 @@ set index 1
 foreach {net layer x y} [list \
     vdd metal1 [expr {$right_edge - 0.3}] $vdd_y \
     vss metal1 [expr {$left + 0.3}] 0 \
-    ibias metal1 [expr {$left + 0.2}] $ibias_y \
-    vh metal1 [expr {[gate diode 3]}] $vh_y] {
+    ibias metal1 [expr {$right_edge - 0.2}] $ibias_y \
+    vh metal2 [expr {$left + 0.2}] $vh_y] {
     centre_box $x $y 0.05 0.05
     label $net c $layer
     port make $index

@@ -334,15 +334,17 @@ vline metal1 [pair_gate 4] $pair_bottom_pad $inn_y 0.1
 paint_box metal1 $cell_left [expr {$inn_y - 0.1}] [expr {[pair_gate 4] + 0.1}] [expr {$inn_y + 0.1}]
 
 # WELL TAP
-# The pair's ring is the tap of its own well, nw. It leaves on metal3 over
-# the tail to the top edge, where the supply strap runs in the channel.
+# The pair's ring is the tap of its own well, nw. It drops on metal3 past
+# the mirror and leaves on the right edge below it, towards the well filter.
 lassign [ring pair] - - pair_ring_x2
 set nw_x [expr {($pair_ring_x2 + $tail_ring_x2) / 2.0}]
+set nw_exit_y [expr {$mirror_y - 3.05}]
 hline metal1 $pair_ring_x2 $nw_x $pair_middle 0.115
 via1_at $nw_x $pair_middle x
 centre_box $nw_x $pair_middle 0.14 0.14
 sky130::via2_draw
-paint_box metal3 [expr {$nw_x - 0.15}] [expr {$pair_middle - 0.15}] [expr {$nw_x + 0.15}] $cell_top
+paint_box metal3 [expr {$nw_x - 0.15}] [expr {$nw_exit_y - 0.15}] [expr {$nw_x + 0.15}] [expr {$pair_middle + 0.15}]
+paint_box metal3 $nw_x [expr {$nw_exit_y - 0.15}] $cell_right [expr {$nw_exit_y + 0.15}]
 
 # MIRROR
 # Pieces A B B A with their own source diffusions, an end dummy on each
@@ -463,7 +465,7 @@ foreach {net layer x y} [list \
     inn metal1 [expr {$cell_left + 0.2}] $inn_y \
     out metal1 [expr {$cell_right - 0.2}] $out_y \
     vbp metal1 [expr {$cell_right - 0.2}] $vbp_y(0) \
-    nw metal3 $nw_x [expr {$cell_top - 0.2}]] {
+    nw metal3 [expr {$cell_right - 0.2}] $nw_exit_y] {
     centre_box $x $y 0.05 0.05
     label $net c $layer
     port make $index

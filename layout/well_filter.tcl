@@ -87,10 +87,12 @@ via1_at $drop_x $gate_y y y
 paint_box metal2 [expr {$drop_x - 0.13}] $gate_y [expr {$drop_x + 0.13}] [expr {$nw_y + 0.13}]
 
 # RST
-# Inverter gates face each other across the gap between the rows.
+# Inverter gates face each other across the gap between the rows, and rst
+# leaves on the right edge.
 set rst_x [gate inverter_n 0]
 vertical metal1 $rst_x [get inverter_n top_y1] [get inverter_p bottom_y2]
 set rst_y [expr {($lower_y + [top inverter_n]) / 2.0}]
+paint_box metal1 $rst_x [expr {$rst_y - 0.1}] $right_edge [expr {$rst_y + 0.1}]
 
 # RSTB
 # Inverter drains on metal2 over the gate contacts, then up to the
@@ -111,7 +113,7 @@ set index 1
 foreach {net layer x y} [list \
     vdd metal1 [expr {$left + 0.3}] $vdd_y \
     vss metal1 [expr {$left + 0.3}] 0 \
-    rst metal1 $rst_x $rst_y \
+    rst metal1 [expr {$right_edge - 0.2}] $rst_y \
     vh metal1 [expr {$left + 0.2}] $vh_y \
     nw metal2 $drop_x [expr {($gate_y + $nw_y) / 2.0}]] {
     centre_box $x $y 0.05 0.05
