@@ -434,9 +434,12 @@ proc characterise::Environment {} {
 
 # Deck around the channel with the bench's supplies, reference lines, bias
 # and comp load. Drives holds the pd, rst and sel sources and anything else
-# the run needs, with vref1_source's value as VREF1.
+# the run needs, with vref1_source's value as VREF1. These runs start with
+# rst low, so the pair's well sits on its pA hold from the operating point
+# on, and gmin goes down to 1e-18 to keep ngspice's default of 1e-12 S a
+# junction from pulling it off vdd.
 proc characterise::Deck {context title drives control args} {
-    set options [dict merge {-vref1 0.6 -seed {} -folder {} -options {}} $args]
+    set options [dict merge {-vref1 0.6 -seed {} -folder {} -options {gmin=1e-18}} $args]
     set deck "$title\n"
     set seed [dict get $options -seed]
     if {$seed eq {}} {
