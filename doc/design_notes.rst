@@ -414,3 +414,94 @@ Sequencer flow
   (tt_27c_1v80, transfer record). Each step now covers half the predicted
   time, so the node approaches the trip geometrically, and the two agree to
   0.5%, within one conversion's comparator noise.
+
+The pair's well and supply ripple
+---------------------------------
+
+With the pair's n-well on ``vdd``, ``pd`` took 42.8 to 43.3% of any ripple
+on ``vdd`` at every frequency from 1 kHz to 100 MHz (``supply_coupling`` on
+the extracted channel, four corners). Between the trips the ``pd``-side
+device is nearly off and its gate sees the well through about 32 fF of
+depletion capacitance. Tying the well to the tail instead would have put
+the tail's 0.4 V step at the reference switch onto ``pd`` through the same
+capacitance (DR-4), so the well is held on a capacitor of its own.
+
+- The first hold was the precharge switch's own off current. A 0.42/0.15
+  pfet at Vgs = 0 conducts 1.7 pA at tt_27c_1v80 but 0.6 nA at
+  fs_70c_1v62, which put the filter's corner at 2 kHz there and let 8.5% of
+  the ripple through at 10 kHz. At L 0.5 it conducts less than the pair's
+  own junction leakage at 70 C (0.33 pA), and the well's operating point
+  fell to 0.66 V at fs_70c_1v62 and 0.70 V at ff_70c_1v98. Off currents
+  spread over three decades between corners, so no single device serves.
+  The hold is now a copy of a diode at a known current (the hold bias).
+- A hold copied straight from a 0.5 um diode ran eight times above its W/L
+  ratio in the slow stack of 10 um devices. The diode's width was then set
+  by simulation, 32/0.5 in eight fingers, for 4 to 14 pA over the corners;
+  twice that width halves the current, to 2 pA at fs_70c_1v62.
+- The kit's slow-corner models reject a 0.42/20 nfet (``Pclm`` not
+  positive) and a 0.42/20 pfet, so the hold bias's leg is four 0.5/10
+  nfets and the hold stack two 0.42/10 pfets.
+- With the well on its hold, ngspice's default gmin of 1e-12 S across each
+  junction draws about 4 pA from ``nw`` in an operating point, as much as
+  the hold supplies at 70 C. ``noise`` read 1.56 mV at fs_70c_1v62 and
+  0.2 V until the noise bench, the supply-coupling bench and the model's
+  characterisation runs went to gmin 1e-18. Transient benches start in
+  reset, where the precharge switch holds the well.
+- The supply coupling read 4.8% at fs_70c_1v62 on the channel's schematic
+  and 10.8 to 13.2% on its extraction, each at the top of the band. The
+  well now passes 0.9 to 1.4% of the ripple at 10 kHz (``well_ripple``),
+  and at 100 kHz ``pd`` takes 1.5 to 1.7%. Above 10 MHz the tail moves by
+  up to 47% of the ripple through its junctions and 26 fF of tail-array
+  wiring to ``vdd`` and ``vbp``, and the ``pd``-side device's overlap
+  carries it to ``pd``. Between 0.3 and 3 MHz the bench's 0.5 pF across the
+  bias source modulates the ``vbp`` leg, so ``vbp`` drifts 12% off ``vdd``
+  and ``pd`` takes 3.8 to 5.2%. The row stands on ``signoff/pending``.
+
+Drawing the well filter and its routes
+--------------------------------------
+
+- The first well filter placed the inverter's pfet beside the precharge
+  switch rather than over its nfet, and the ``rst`` line between their
+  gates ran through the switch and shorted ``rst`` to ``nw``.
+- Guard rings carry no metal1 unless their side asks for vias (``viagb``,
+  ``viagt``), so a metal1 rail painted over a ring does not contact it, and
+  the first extraction left the nfets on an untied substrate.
+- Rings of unequal height that overlap, not abut, give diffusion and
+  contact spacing errors. The precharge switch's ring drops its bottom
+  contacts where it meets the inverter's.
+- In the channel the vdd hop to the hold bias first ran on metal2 across
+  the ``vh`` line and shorted it to ``vdd``; it runs on metal3. The vss
+  strap extended under the filter reached its inverter's drain and shorted
+  ``rstb`` to ``vss``; it stops at the filter's rail.
+- The metal3 landings of the ``rst`` via stacks were under the layer's
+  minimum area; the ``pd`` stack keeps its own narrow landing, since a
+  wider one comes within 1.34 um of the capacitor's plate.
+
+Moving the vbp diode into the preamp
+------------------------------------
+
+- With the diode gone from the bias, its branch pfet pair's n-well reached
+  ``vdd`` only through the diode's ring. LVS reported an unmatched well net
+  and ``leaf_bias`` read a leg of 0.001 to 0.04 nA. The branch pair now
+  draws its whole ring with its own top contacts, and the leg reads 166.7
+  to 168.2 nA.
+- The larger tail array (five rows of seven fingers) put 9.9 fF between
+  ``vbp`` and the tail, against 8.5 fF before, and the switch kickback rose
+  by about 0.5 mV.
+- The tail current spreads by 7.5% over the 30 mismatch samples at
+  tt_27c_1v80 (``tail_current_spread``). The 22 tail units average their own
+  mismatch to about 0.8%; the single diode unit adds about 3.9%, and the
+  bias's single 2/2 output unit against its six input units most of the
+  rest, about 6% (an estimate from the units' threshold sigma, not a
+  separate run). This spread was there before and was not printed. Larger
+  units for the leg and the diode would halve it and are left for the
+  row's bias.
+
+Noise referred differentially
+-----------------------------
+
+Referred differentially (half the source on each input, the reference half
+after its line), the comparator's noise reads about 8% above the figure
+referred to ``pd``: 0.603 and 0.614 mV at fs_70c_1v62 against 0.6 mV. Closing
+it needs about 29% more preamp tail current, and the power row keeps only
+4% at typical, so ``noise_differential`` stands on ``signoff/pending``.
