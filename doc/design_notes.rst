@@ -502,6 +502,9 @@ Noise referred differentially
 
 Referred differentially (half the source on each input, the reference half
 after its line), the comparator's noise reads about 8% above the figure
-referred to ``pd``: 0.603 and 0.614 mV at fs_70c_1v62 against 0.6 mV. Closing
-it needs about 29% more preamp tail current, and the power row keeps only
-4% at typical, so ``noise_differential`` stands on ``signoff/pending``.
+referred to ``pd``: 0.603 and 0.614 mV at fs_70c_1v62 against 0.6 mV. The
+noise goes about as the inverse square root of the tail current. A 23rd
+tail unit would bring it to about 0.600 mV and the power to about 9.9 uW,
+so the row cannot be met with margin inside the channel's 10 uW, and
+``noise_differential`` stands on ``signoff/pending``. In the row the bias
+current is shared by eight pixels, which frees about 1.6 uW a pixel.
