@@ -54,6 +54,7 @@ set leaf_ports {
     bias {vdd vss ibias vbp}
     well_filter {vdd vss rst vh nw}
     hold_bias {vdd vss ibias vh}
+    well_cap {nw vss}
 }
 set first 1
 foreach {leaf ports} $leaf_ports {
@@ -139,9 +140,13 @@ set origin(well_filter) [list $column_x [expr {-0.5}]]
 set gain_vdd_level [expr {$gain_y + [leaf_y gain_stage vdd]}]
 set origin(hold_bias) [list $column_x [expr {$gain_vdd_level - [leaf_y hold_bias vdd]}]]
 
+# The second well capacitor fills the corner under the selector, on the
+# vss strap.
+set origin(well_cap) [list [expr {$preamp_left - 0.6 - [edge well_cap right]}] -0.5]
+
 # PLACEMENT
 # Each leaf is placed once, its own origin at its final spot.
-foreach leaf {preamp gain_stage bias reset_switch pd_cap ref_select well_filter hold_bias} {
+foreach leaf {preamp gain_stage bias reset_switch pd_cap ref_select well_filter hold_bias well_cap} {
     lassign $origin($leaf) x y
     set_box $x $y $x $y
     getcell $leaf child 0 0
@@ -293,6 +298,14 @@ set nw_y [at_y preamp nw]
 set filter_nw_x [at_x well_filter nw]
 hline metal3 [expr {[at_x preamp nw] - 0.2}] [expr {$filter_nw_x + 0.15}] $nw_y 0.15
 via2_at $filter_nw_x $nw_y
+
+# The second capacitor's gate takes the same line on across the preamp's
+# lower half, under the mirror, and rises to its gate strap.
+set cap_gate_x [at_x well_cap nw]
+set cap_gate_y [at_y well_cap nw]
+hline metal3 [expr {$cap_gate_x - 0.15}] [at_x preamp nw] $nw_y 0.15
+vline metal3 $cap_gate_x [expr {$nw_y - 0.15}] [expr {$cap_gate_y + 0.15}] 0.15
+stack_at $cap_gate_x $cap_gate_y 3
 
 # WELL FILTER AND HOLD BIAS SUPPLIES
 # The vss strap runs on under the filter. The hold bias takes vss from the
