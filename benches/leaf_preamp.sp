@@ -16,7 +16,11 @@ vinn inn 0 dc 0.6 ac 0.5 180
 
 * PREAMP AND ITS LOAD
 * The gain stage's common-source gate loads out.
-xdut vdd vss inp inn out vbp vdd preamp
+* The pair's well sags as pd falls, through the pair's gate on its 1.9 pF,
+* and is 31 to 47 mV below vdd at the second trip in a conversion on the
+* extracted channel. It is held 50 mV low here at every corner.
+vnw nw 0 {vdd - 0.05}
+xdut vdd vss inp inn out vbp nw preamp
 xload vdd out vss vss sky130_fd_pr__nfet_01v8_lvt L=0.25 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
 
 * PAIR REPLICA

@@ -13,7 +13,11 @@ vinn inn 0 0.6
 vinp inp 0 0.6
 * The ground return carries the tail current, without the vbp diode's.
 vprobe vss_preamp 0 0
-xdut vdd vss_preamp inp inn pre vbp vdd preamp
+* The pair's well sags as pd falls, through the pair's gate on its 1.9 pF,
+* and is 31 to 47 mV below vdd at the second trip in a conversion on the
+* extracted channel. It is held 50 mV low here at every corner.
+vnw nw 0 {vdd - 0.05}
+xdut vdd vss_preamp inp inn pre vbp nw preamp
 cpre pre 0 2f
 xgain vdd 0 pre comp vbp gain_stage
 xload comp 0 0 vdd vdd comp_buf sky130_fd_sc_hd__buf_1
