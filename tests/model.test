@@ -56,8 +56,8 @@ test model-1.8 {a failed conversion gives no mean} -body {
 
 # FIGURES
 test model-2.1 {agreement of 2% either way} -body {
-    list [model::interval_error_pct 102.0 100.0] [model::interval_error_pct 98.0 100.0]
-} -match glob -result {2.0* 2.0*}
+    lmap model {102.0 98.0} {format %.9f [model::interval_error_pct $model 100.0]}
+} -result {2.000000000 2.000000000}
 
 test model-2.2 {a model at twice the transistor interval is 100% off} -body {
     model::interval_error_pct 2.0 1.0
