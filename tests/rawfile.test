@@ -122,6 +122,43 @@ test broken-11 {non-numeric point count} -body {
     raw::read $path
 } -returnCodes error -match glob -result {*bad point count*}
 
+test broken-12 {header promises one variable more than it lists} -body {
+    set path [rawgen::write [file join $scratch morevars.raw] $names $columns -variables 4]
+    raw::read $path
+} -returnCodes error -match glob -result {*promises 4 variables and lists 3*}
+
+test broken-13 {header promises one variable fewer than it lists} -body {
+    set path [rawgen::write [file join $scratch fewervars.raw] $names $columns -variables 2]
+    raw::read $path
+} -returnCodes error -match glob -result {*promises 2 variables and lists 3*}
+
+# SECOND PLOT
+# ngspice appends each further plot with its own header, and only the first
+# is read.
+proc twoPlots {name first second args} {
+    global scratch names columns
+    set path [rawgen::write [file join $scratch $name.raw] $names $columns -format ascii {*}$first]
+    set other [rawgen::write [file join $scratch ${name}_second.raw] $names \
+        [lmap column $columns {lmap value $column {expr {$value + 100.0}}}] -format ascii {*}$second]
+    set channel [open $other rb]
+    set text [read $channel]
+    close $channel
+    set channel [open $path ab]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+test second-plot-1 {ascii file with a second plot reads the first} -body {
+    set data [raw::read [twoPlots two {} {}]]
+    list [dict get $data points] \
+         {*}[lmap name $names {lmap value [raw::vector $data $name] {expr {double($value)}}}]
+} -result [list 5 {*}$columns]
+
+test second-plot-2 {a first plot cut short takes no values from the second} -body {
+    raw::read [twoPlots short_first {-points 6} {}]
+} -returnCodes error -match glob -result {*holds 15 of 18 values*}
+
 # NGSPICE OUTPUT
 # ngspice writes into the folder it runs in, so it is started in the scratch
 # folder. A missing ngspice is an error here, not a skipped test.

@@ -1,10 +1,12 @@
 namespace eval rawgen {}
 
-# The -points and -omit options change the header only, to make broken files.
+# The -points, -variables and -omit options change the header only, to make
+# broken files.
 proc rawgen::write {path names columns args} {
-    set options [dict merge {-format binary -flags real -points {} -omit {}} $args]
+    set options [dict merge {-format binary -flags real -points {} -variables {} -omit {}} $args]
     set points [llength [lindex $columns 0]]
     set promised [expr {[dict get $options -points] eq "" ? $points : [dict get $options -points]}]
+    set variables [expr {[dict get $options -variables] eq "" ? [llength $names] : [dict get $options -variables]}]
     set omit [dict get $options -omit]
 
     # HEADER
@@ -13,7 +15,7 @@ proc rawgen::write {path names columns args} {
     append header "Plotname: Transient Analysis\n"
     append header "Flags: [dict get $options -flags]\n"
     if {"No. Variables" ni $omit} {
-        append header "No. Variables: [llength $names]\n"
+        append header "No. Variables: $variables\n"
     }
     if {"No. Points" ni $omit} {
         append header "No. Points: $promised\n"
