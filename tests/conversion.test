@@ -248,6 +248,22 @@ test kicks-2 {the other signs read apart as well} -body {
     lmap step [conversion::kicks $time $pd 1000e-9 1046e-9] {format %.2f [expr {$step * 1e3}]}
 } -result {-3.00 8.00}
 
+# The comparator output moves pd before its crossing of vdd/2 gives the
+# event time, so each kick here starts 1.5 ns ahead of its event.
+proc leading {first second} {
+    set slope [expr {-10e-9 / 60e-15}]
+    rawgen::sample 0 1300e-9 0.1e-9 [string map [list SLOPE $slope FIRST $first SECOND $second] {
+        1.0 + SLOPE * $t
+        + ($t > 998.5e-9 ? FIRST * (1.0 - exp(-($t - 998.5e-9) / 1e-9)) : 0.0)
+        + ($t > 1044.5e-9 ? SECOND * (1.0 - exp(-($t - 1044.5e-9) / 1e-9)) : 0.0)
+    }]
+}
+
+test kicks-5 {kicks that start 1.5 ns before their events read whole} -body {
+    lassign [leading 3e-3 -8e-3] time pd
+    lmap step [conversion::kicks $time $pd 1000e-9 1046e-9] {format %.2f [expr {$step * 1e3}]}
+} -result {3.00 -8.00}
+
 test kicks-3 {no steps read zero} -body {
     lassign [kicked 0 0] time pd
     lmap step [conversion::kicks $time $pd 1000e-9 1046e-9] {format %.2f [expr {abs($step) * 1e3}]}

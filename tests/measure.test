@@ -133,6 +133,14 @@ test step-3 {smooth bend reads no step} -body {
     measure::step $time $values 100e-9 2e-9 20e-9 10e-9 20e-9
 } -match near -result {0.0 0.3e-3}
 
+test step-7 {a step that starts 1.5 ns before the event reads whole behind a 2 ns guard} -body {
+    set expression [string map [list SLOPE $slope] {
+        1.2 + SLOPE * $t + ($t > 98.5e-9 ? 5e-3 * (1.0 - exp(-($t - 98.5e-9) / 1e-9)) : 0.0)
+    }]
+    lassign [rawgen::sample 0 250e-9 0.1e-9 $expression] time values
+    measure::step $time $values 100e-9 2e-9 20e-9 10e-9 20e-9
+} -match near -result {5e-3 1e-6}
+
 test step-4 {window before the record} -body {
     lassign [kickback 3e-3 -8e-3] time values
     measure::step $time $values 15e-9 2e-9 20e-9 10e-9 20e-9
@@ -217,6 +225,21 @@ test excursion-5 {a pulse 40 ns after the event is outside the window} -body {
 test excursion-6 {a clean ramp departs by nothing} -body {
     lassign [pulses 0 0 0] time values
     measure::excursion $time $values 160e-9 2e-9 20e-9 30e-9
+} -match near -result {0.0 1e-12}
+
+test excursion-9 {a pulse inside the guard, before the event, is outside the window} -body {
+    set expression [string map [list SLOPE $slope] {
+        1.2 + SLOPE * $t - 9e-3 * exp(-((($t - 159e-9) / 0.2e-9) ** 2))
+        + 2e-3 * exp(-((($t - 165e-9) / 1e-9) ** 2))
+    }]
+    lassign [rawgen::sample 0 250e-9 0.1e-9 $expression] time values
+    measure::excursion $time $values 160e-9 2e-9 20e-9 30e-9
+} -match near -result {2e-3 1e-9}
+
+test excursion-10 {the sample at the event itself is outside the window} -body {
+    lassign [pulses 0 0 0] time values
+    lset values 1600 [expr {[lindex $values 1600] - 9e-3}]
+    measure::excursion $time $values [lindex $time 1600] 2e-9 20e-9 30e-9
 } -match near -result {0.0 1e-12}
 
 test excursion-7 {window past the record} -body {
