@@ -39,6 +39,13 @@ iphoto pd 0 {iph}
 xchannel vdd 0 pd rst sel vref1 vref2 ibias comp channel
 xsequencer vlogic 0 clk_in rst_in comp sel done early stuck count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10 count11 count12 count13 count14 count15 count16 count17 count18 count19 count20 count21 count22 count23 sequencer_io
 
+* STOP AFTER DONE
+* A transient stops when done_late passes 0.5 V, about 70 ns after done rises,
+* so the count bits that rose with done have settled by then. A run that
+* never raises done goes on to tstop.
+rlate done done_late 1meg
+clate done_late 0 0.1p
+
 * COUNT READOUT
 * The readout bridges give 0 V and 1 V, so this node holds the count.
 bcode code 0 v={

@@ -2,10 +2,11 @@ NESTIC interval spread at 10 nA, one mismatch sample
 .include spice/logic.spice
 .include benches/channel_bench.spice
 
-.save v(pd) v(rst) v(comp) v(sel) v(done) v(early) v(stuck) v(xchannel.vsel) v(code)
+.save v(pd) v(rst) v(comp) v(sel) v(done) v(early) v(stuck) v(xchannel.vsel) v(code) v(done_late)
 .tran 0.2n {tstop} 0 2n
 
 .control
+stop when v(done_late) > 0.5
 run
 write mismatch.raw v(pd) v(rst) v(comp) v(sel) v(done) v(early) v(stuck) v(xchannel.vsel) v(code)
 .endc
