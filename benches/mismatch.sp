@@ -2,16 +2,17 @@ NESTIC interval spread at 10 nA, one mismatch sample
 .include spice/logic.spice
 .include benches/channel_bench.spice
 
-.save v(pd) v(rst) v(comp) v(sel) v(done) v(early) v(stuck) v(xchannel.vsel) v(code)
+.save v(pd) v(rst) v(comp) v(sel) v(done) v(early) v(stuck) v(xchannel.vsel) v(code) v(done_late)
 .tran 0.2n {tstop} 0 2n
 
 .control
 * The preamp's tail units by their names in the extracted channel. The post
 * script checks the list against the netlist as run.
-set tail_units = ( x6 x13 x16 x23 x24 x26 x32 x35 x36 x55 x57 x59 x63 x64 x65 x68 x71 x79 x81 x84 x87 x90 )
+set tail_units = ( x6 x17 x19 x27 x28 x30 x36 x39 x42 x68 x71 x72 x77 x79 x80 x83 x86 x96 x99 x102 x103 x109 )
 foreach unit $tail_units
   save @m.xchannel.{$unit}.msky130_fd_pr__pfet_01v8[id]
 end
+stop when v(done_late) > 0.5
 run
 write mismatch.raw v(pd) v(rst) v(comp) v(sel) v(done) v(early) v(stuck) v(xchannel.vsel) v(code)
 
