@@ -508,3 +508,20 @@ tail unit would bring it to about 0.600 mV and the power to about 9.9 uW,
 so the row cannot be met with margin inside the channel's 10 uW, and
 ``noise_differential`` stands on ``signoff/pending``. In the row the bias
 current is shared by eight pixels, which frees about 1.6 uW a pixel.
+
+Run length
+----------
+
+- Every channel transient ran to ``2 us + 1.1 C (1.3 V) / I``, 102 us at
+  1 nA, while ``done`` rose near 73 us at tt_27c_1v80, 85 us at
+  ff_70c_1v98 and 8.7 us at 10 nA. Each converting deck now stops when
+  ``done_late``, a copy of ``done`` through 1 MOhm and 0.1 pF, passes
+  0.5 V. Left out of a deck's ``.save`` list, ``done_late`` gave "no such
+  node" at every time point and the run went on to ``tstop``. ngspice
+  drops a stop condition once it is met, so each run of a deck sets its
+  own. At tt_27c_1v80 the reset-rejection runs fell from 778 to 547 CPU
+  seconds and linearity from 621 to 495, with the same figures.
+- The model agreement read 0.027%, inside the 0.069% by which the mean of
+  eight noisy model conversions moves between seeds (30 seeds,
+  tt_27c_1v80). The agreement now uses one model conversion with its
+  comparator noise off.

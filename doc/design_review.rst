@@ -7,7 +7,8 @@ cases C-1 to C-4 of a second reading of the plan are kept here with the fix
 as built and the test or run that covers each one. The findings B-1 to B-3
 of the review of the comparator budget change, R-1 to R-8 of the review
 of the first circuit and L-1 and L-2 of the review of the corner and layout
-changes follow. Runs are named by the command that made them.
+changes follow, then D-1 to D-11 of the review of the drawn channel and
+N-1 to N-5 of the review of the well change. Runs are named by the command that made them.
 "CI run" means ``signoff run signoff/nestic.toml``, whole, as ``.ci/run``
 started it on a clean clone at commit cbc3599 on 2026-12-20, with the channel
 simulated as its Magic extraction.
@@ -371,3 +372,205 @@ at 83 us against 102 us), the comparator's recovery after ``sel`` (1.0 to
 1.4 ns), kickback at sf and 0 C and at ff with resistors high (4.0 mV), the
 spread at fs_70c_1v62 (0.27%), the sequencer edge by edge, the power sum and
 the CPU time of the CI run.
+
+Review of the drawn channel
+---------------------------
+
+The drawn, extracted and modelled channel was read as a design review reads
+it, with a clean-clone run and short runs of its decks. Nothing found broke
+a row of the specification. Its findings D-1 to D-11 are kept here with the
+fix as built or the step that carries it. "Full run" means
+``signoff run signoff/nestic.toml`` by ``make test`` at commit FULLRUN.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix as built, or the step that carries it
+     - Test or run
+   * - D-1
+     - ``vsel`` couples 0.42 fF onto ``pd`` between the interdigitated gate
+       straps inside the preamp, and the switch step rose from 1.8 mV on
+       the schematic to 3.1 to 4.4 mV.
+     - high
+     - Not changed yet. The pair's straps are drawn again with the
+       pixel's layout.
+     - ``kickback_switch`` in the full run (3.9 to 5.6 mV against 10 mV).
+   * - D-2
+     - The mirror's source resistors are two strips side by side, not
+       common-centroid.
+     - medium
+     - Not changed yet; with the pixel's layout.
+     - none yet
+   * - D-3
+     - The ``vbp`` diode sat alone in the bias, 20 um from the 22 tail
+       units it sets, with no dummies.
+     - high
+     - The diode is the centre finger of the preamp's tail array, five
+       rows of seven 3/2 fingers, with a dummy gated off on each side and
+       the 22 tail units point-symmetric about it. The bias's output
+       cascode sinks the 0.167 uA leg from it.
+     - LVS of ``preamp``, ``bias`` and ``channel``; ``vbp_leg_current``
+       (166.7 to 168.2 nA). The mismatch bench prints each sample's tail
+       current: ``tail_current_spread`` reads 7.5% at tt_27c_1v80, most of
+       it from the bias's single 2/2 output unit and the single diode
+       unit. Larger leg and diode units are left for the row's bias.
+   * - D-4
+     - No substrate ring around the channel, and the extraction ties the
+       substrate to vss.
+     - medium
+     - Not changed yet; with the pixel's layout.
+     - none yet
+   * - D-5
+     - ``pd`` falls below ground after the second trip.
+     - high, for an array
+     - The row's pixel holds its own ``pd`` in reset from its end of
+       conversion (``rst_pix``), in the row step.
+     - ``row_pd_floor``, in the row step
+   * - D-6
+     - The noise row refers the noise to ``pd``; referred differentially
+       it reads 0.603 and 0.614 mV at fs_70c_1v62, printed nowhere.
+     - medium
+     - The datasheet states the referral and its reason and prints both
+       figures. Our own row ``noise_differential`` judges the differential
+       figure at 0.6 mV. It misses at fs_70c_1v62 and stands on
+       ``signoff/pending`` with its figures; the channel's power row leaves
+       no current to buy it back.
+     - ``noise_differential`` in the full run.
+   * - D-7
+     - The zero-current start printed nothing when the tail never settled,
+       and no row judged it.
+     - medium
+     - The start-up deck prints the run's length when the tail is still
+       outside its band at the end, and our own row
+       ``startup_zero_state`` holds the zero-state start to 10 us.
+     - ``startup_zero_state`` in the full run; a trial with the tail
+       target at 30 uA failed both start-up rows at 20 us.
+   * - D-8
+     - ``signoff`` labels the rows of the models configuration "on the
+       schematic" while their benches simulate extractions, and the
+       datasheet's source column was fixed by row name.
+     - low
+     - A ``tool:`` row on ``signoff/pending`` records the label. The
+       datasheet's source column is read from each run's ``cells.spice``.
+     - ``tests/datasheet.test`` (17 cases); ``make datasheet-table`` from
+       the full run.
+   * - D-9
+     - A reference switch kicks the shared ``vref2`` by 22.7 mV.
+     - high, for an array
+     - The row's settle lines, in the row step.
+     - ``row_crosstalk``, in the row step
+   * - D-10
+     - CI ran 46 minutes, most of it 1 nA transients running on past
+       ``done``.
+     - medium
+     - Every converting transient stops when a copy of ``done`` through
+       1 MOhm and 0.1 pF passes half the supply, about 70 ns after
+       ``done``; ``tstop`` stays as the safety end.
+     - The whole ``.ci/run`` on a clean clone (CITIME minutes on 8 cores).
+   * - D-11
+     - ``pd`` takes 42% of any supply ripple through the pair's n-well.
+     - high
+     - The pair has its own well, held by the well filter: a precharge
+       switch to ``vdd`` while ``rst`` is high, a 4 to 14 pA hold from the
+       hold bias between resets, and 1.9 pF of MOS capacitance (the
+       filter's own and a second capacitor). Our own row
+       ``pd_supply_coupling`` reads 1.3 to 1.5% at 100 kHz, but 10.0 to
+       12.6% near 100 MHz, where the tail's own capacitance to ``vdd``
+       carries the ripple, and it stands on ``signoff/pending``.
+     - ``pd_supply_coupling`` in the full run; the leaf rows
+       ``well_ripple``, ``well_hold``, ``well_precharge``,
+       ``hold_current`` and ``well_capacitance``.
+
+The lesser findings that touch code were taken as follows. The noise
+bench clears ``crossing`` before each sweep. ``tests/model.test`` matches
+its figure exactly. The four surviving measurement mutants (the 2 ns guard
+of the pre-event fit, the excursion window's start, an ASCII raw file with
+a second plot, the raw header's variable count) each have a tcltest case
+that fails on the mutation. The datasheet says that the combined models
+vary no gate capacitance and that the logic bench runs round design values.
+The model agreement is taken against a noise-free model conversion. The
+layout fault's patch says at which corners the dark pixel overflows. The
+bars over the pair, the MIM's dummies and antenna check, the layout
+helpers defined in several files, the layout picture's resolution and the
+``pd`` run's length and shield come with the pixel's layout.
+
+Review of the well change
+-------------------------
+
+The pair's own well, the well filter and its hold bias, and the ``vbp``
+diode's move into the preamp changed the channel's plan. One reviewer who
+had only the specification and a description of the change worked cases
+through it, on a schematic of its own built from the stated sizes, with
+the gain stage, the bias and the sequencer's timing guessed. Its five
+findings follow, with what the extracted channel shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - N-1
+     - At the reference switch the tail falls about 0.3 V, the on device's
+       channel and junctions move ``nw`` by 21 mV on 1 pF, and 42% of that
+       reaches ``pd``: 8 to 10 mV more kickback, against a 10 mV limit, in
+       the reviewer's rebuild.
+     - high (as reported)
+     - The extracted channel does not show it at that size: with the well
+       on 1 pF ``kickback_switch`` read 4.2 to 6.1 mV, against 3.6 to
+       5.0 mV with the well tied to ``vdd``. The second well capacitor
+       brings the well to 1.9 pF and the step to 3.9 to 5.6 mV.
+     - ``kickback_switch`` at the four corners in the full run.
+   * - N-2
+     - The well sags as ``pd`` falls, through the pair's gate, and at the
+       second trip at fs_70c_1v62 it sits 35 mV below ``vdd`` in the
+       rebuild, which takes about 5 mV of the pair's 7 mV headroom margin.
+     - medium
+     - Measured on the extracted channel at 10 nA the sag at the second
+       trip was 57 to 87 mV on 1 pF and is 31 to 47 mV on 1.9 pF. The
+       headroom benches now hold the well 50 mV below ``vdd``.
+     - ``preamp_headroom`` and ``pair_headroom`` in the full run
+       (54.0 mV at fs_70c_1v62, thin).
+   * - N-3
+     - Operating-point benches see the well at ``vdd``, while in a
+       conversion it sags, and in the dark, with intervals far longer than
+       the hold's 1.5 to 6 ms, it recovers, so interval times current bends
+       by about 3% between dark and 1 nA.
+     - medium
+     - The linearity row from 1 nA to 10 nA is met. The bend is about half
+       as large on 1.9 pF, and the model does not carry it yet: the row's
+       model takes the well's divider and relaxation.
+     - ``linearity`` in the full run; a dark-current transistor run is
+       left to the row's model.
+   * - N-4
+     - Magic's extraction has no n-well to substrate diode, about 0.3 pA
+       at 70 C for the pair's well, as much as the pair's own junctions.
+     - low
+     - No change: ``well_hold`` draws 1 pA from the well with the filter
+       alone, three times the pair's junction leakage, and the hold
+       carries 3.9 pA at fs_70c_1v62.
+     - ``well_hold`` and ``hold_current`` in the full run.
+   * - N-5
+     - Transient benches run at ngspice's default gmin, which draws about
+       4 pA from the well, as much as its hold at 70 C.
+     - low
+     - No change: every transient starts in reset and ends within about
+       100 us of it, where the drain moves the well by 0.4 mV at most.
+       Operating-point benches and the model's characterisation runs use
+       gmin 1e-18.
+     - ``noise`` and ``supply_coupling`` in the full run.
+
+The reviewer also checked, and found sound: the precharge before the first
+conversion, including the lowered ``rst`` of the reset-rejection run; the
+hold's arithmetic; the well's noise (about 5 uV in the band, 0.42 of it on
+``pd``); the reset rejection; the dark interval against the counter; the
+power sum; and that fs_70c_1v62 is the worst headroom case of ten. It did
+not check the project's own netlists and layout, mismatch or the supply
+ripple figures.
