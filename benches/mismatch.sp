@@ -8,7 +8,7 @@ NESTIC interval spread at 10 nA, one mismatch sample
 .control
 * The preamp's tail units by their names in the extracted channel. The post
 * script checks the list against the netlist as run.
-set tail_units = ( x6 x17 x19 x27 x28 x30 x36 x39 x42 x68 x71 x72 x77 x79 x80 x83 x86 x96 x99 x102 x103 x109 )
+set tail_units = ( x7 x18 x20 x28 x29 x31 x37 x40 x43 x69 x72 x73 x78 x80 x81 x84 x87 x97 x100 x103 x104 x110 )
 foreach unit $tail_units
   save @m.xchannel.{$unit}.msky130_fd_pr__pfet_01v8[id]
 end

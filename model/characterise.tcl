@@ -411,8 +411,20 @@ proc characterise::read_parameters {path} {
 # SIMULATION
 # A log line with any of these words fails the run. ngspice falls back to a
 # transient operating point without failing, so that note counts as well.
+# The one exception is a failed dynamic gmin stepping that ngspice's next
+# method completes within the next two lines: the pA-held well of the input
+# pair makes the first method give up at some points of a DC sweep.
 proc characterise::check_log {text} {
-    foreach line [split $text \n] {
+    set lines [split $text \n]
+    set index 0
+    foreach line $lines {
+        incr index
+        set next [join [lrange $lines $index [expr {$index + 1}]] \n]
+        if {[string trim $line] eq "Warning: Dynamic gmin stepping failed"
+                && [regexp {Note: (True gmin|[Ss]ource) stepping completed} $next]
+                && ![regexp -nocase {fail} $next]} {
+            continue
+        }
         if {[regexp -nocase {error|fail|fatal|warning|too small|transient op|not parsed|unknown|undefined|no such|cannot|can't|unable|singular|\mnan\M|\m-?inf\M} $line]} {
             error "ngspice: [string trim $line]"
         }

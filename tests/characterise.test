@@ -416,6 +416,18 @@ foreach {index line} {
     } -returnCodes error -match glob -result {ngspice: *}
 }
 
+test log-9 {dynamic gmin stepping that true gmin stepping recovers passes} -body {
+    characterise::check_log "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nNote: True gmin stepping completed\n"
+} -result {}
+
+test log-10 {dynamic and true gmin stepping both failed fails} -body {
+    characterise::check_log "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+} -returnCodes error -match glob -result {ngspice: Warning: Dynamic gmin stepping failed}
+
+test log-11 {failed dynamic gmin stepping at the end of the log fails} -body {
+    characterise::check_log "No. of Data Rows : 1\nWarning: Dynamic gmin stepping failed"
+} -returnCodes error -match glob -result {ngspice: Warning: Dynamic gmin stepping failed}
+
 # MISMATCH HEADER
 test header-1 {seed replaced in a copy of the header} -body {
     set header [write_text header.spice "* tt\n.param MC_MM_SWITCH=0\n.option seed=1 method=gear\n.temp 27\n"]
