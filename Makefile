@@ -85,17 +85,20 @@ preamp-dc: all
 CROSSINGS := ss_0c_1v62,fs_70c_1v62,tt_70c_1v62,ff_70c_1v62,sf_0c_1v62,sf_70c_1v62,fs_0c_1v62,ff_70c_1v98_rc_high,ss_0c_1v62_rc_low
 CROSS_RUNS := nestic--conversion nestic--noise nestic--preamp_dc nestic--startup nestic--bias_step \
 	reset_switch--leaf_reset_switch pd_cap--leaf_pd_cap ref_select--leaf_ref_select \
-	preamp--leaf_preamp gain_stage--leaf_gain_stage bias--leaf_bias
+	preamp--leaf_preamp gain_stage--leaf_gain_stage bias--leaf_bias \
+	well_filter--leaf_well_filter hold_bias--leaf_hold_bias well_cap--leaf_well_cap nestic--supply_coupling
 
+# A run that misses a row is recorded like the others, and the target then
+# fails.
 cross-corners: all
 	@mkdir -p build/cross
-	@for run in $(CROSS_RUNS); do \
+	@status=0; for run in $(CROSS_RUNS); do \
 		echo "signoff sim crossings/$${run%%--*}.toml $${run##*--}"; \
 		signoff sim crossings/$${run%%--*}.toml $${run##*--} -j 4 --corner $(CROSSINGS) \
-			--out build/cross/$$run >build/cross/$$run.log 2>&1 || { cat build/cross/$$run.log; exit 1; }; \
-	done
+			--out build/cross/$$run >build/cross/$$run.log 2>&1 || { echo "missed or failed: $$run"; status=1; }; \
+	done; \
 	tclsh scripts/cross_corners.tcl "make cross-corners on $$(date -u +%F) at commit $$(git rev-parse --short HEAD)" \
-		$(CROSS_RUNS:%=build/cross/%.log) >doc/cross_corners.rst
+		$(CROSS_RUNS:%=build/cross/%.log) >doc/cross_corners.rst && exit $$status
 
 # LOGIC CHECKS
 flow:
