@@ -15,8 +15,9 @@ where ``Q`` is the charge that the node gives up between the trips, about
 1 nA.
 
 One channel contains the analog front end (reset switch, node capacitor,
-reference selector, two-stage comparator and its bias), drawn in Magic, and
-the sequencer with its 24-bit counter in SystemVerilog. Pixels of a row are
+reference selector, two-stage comparator and its bias, and the filter that
+holds the input pair's own n-well), drawn in Magic, and the sequencer with
+its 24-bit counter in SystemVerilog. Pixels of a row are
 meant to share one reference pair and a counter bus.
 
 Pins
@@ -38,7 +39,8 @@ Analog channel (``channel``):
      - photodiode node
    * - ``rst``
      - input
-     - reset, high charges ``pd`` through the reset switch (row driver)
+     - reset, high charges ``pd`` through the reset switch (row driver) and
+       ties the input pair's well to ``vdd``
    * - ``sel``
      - input
      - reference select, low picks ``vref1``, high picks ``vref2``

@@ -525,3 +525,20 @@ Run length
   eight noisy model conversions moves between seeds (30 seeds,
   tt_27c_1v80). The agreement now uses one model conversion with its
   comparator noise off.
+
+Benches on the new channel
+--------------------------
+
+- The mismatch bench saves the tail units' currents by their names in the
+  extracted channel, and its post script fails unless the list matches the
+  netlist as run. The first list was read from an extraction made before
+  the second well capacitor was drawn, whose device numbers ran one lower,
+  and all 120 samples of the first full run stopped with "RHS invalid".
+  The list is now read from the ``cells.spice`` of a run of this
+  configuration; any change to the channel's layout renumbers it.
+- With gmin at 1e-18 the model's noise characterisation at fs_70c_1v62
+  logged one "Dynamic gmin stepping failed" in its trip-point sweep, which
+  true gmin stepping then completed. The log check failed the run on the
+  word. It now passes that line when the next method completes within two
+  lines, and still fails every other warning. gmin at 1e-15 failed outright
+  there, with source stepping failing too.

@@ -10,18 +10,20 @@ both trip times, so they cancel in the interval, which is
 79 fF.
 
 ```
-  vrow --[row driver buf_2]-- rst --> [reset_switch] --+
-                                                         |
-  bench photodiode (30 fF, 100 fA, iph) ------- pd ------+--[pd_cap]
-                                                         |
-                                                     inp v
-  vref1 0.6 V --+                                  +---------+    +------------+
-                +--[ref_select]-- vsel ------ inn ->| preamp  |--->| gain_stage |--> comp
-  vref2 0.2 V --+        ^                         +---------+    +------------+     |
-                         |                              ^ vbp          ^ vbp          |
-  ibias 1 uA --[bias]----|------------------------------+--------------+              |
-                         |                                                            v
-                         +-- sel --[buf_1]-- sequencer and 24-bit counter <--[buf_1]--+
+  vrow --[row driver buf_2]-- rst --+--> [reset_switch] --+
+                                    |                      |
+  bench photodiode (30 fF, 100 fA, iph) ------- pd --------+--[pd_cap]
+                                    |                      |
+                                    |                  inp v
+  vref1 0.6 V --+                   |                +---------+    +------------+
+                +--[ref_select]-- vsel ------- inn ->| preamp  |--->| gain_stage |--> comp
+  vref2 0.2 V --+        ^          |                +---------+    +------------+     |
+                         |          |                 ^ vbp  ^ nw       ^ vbp          |
+  ibias 1 uA --[bias]----|----------|-----------------+------|----------+              |
+         |               |          +--> [well_filter] --nw--+--[well_cap]             |
+         +--[hold_bias]--|--- vh ------------^                                         |
+                         |                                                             v
+                         +-- sel --[buf_1]-- sequencer and 24-bit counter <--[buf_1]---+
                                              (SystemVerilog in d_cosim)     clk, rst through buf_1
 ```
 
@@ -36,10 +38,40 @@ and the comparator moves to 0.2 V, `comp` falls again at the second trip and
 ![The drawn analog channel](doc/channel_layout.png)
 
 The analog channel is drawn in Magic from the kit's own device generators
-(`make layout`, picture by `make layout-png`). It is 60.0 x 52.1 um
-(3125 um2). The preamp sits in the middle, with the reset switch and node
+(`make layout`, picture by `make layout-png`). It is 63.5 x 56.2 um
+(3571 um2). The preamp sits in the middle, with the reset switch and node
 capacitor on its left at `inp`, the reference selector below them at `inn`,
-the gain stage on its right at `out` and the bias above the gain stage.
+the gain stage on its right at `out` and the bias above the gain stage. The
+well filter and its hold bias stand in a column right of the gain stage,
+under the bias, and the second well capacitor fills the corner under the
+selector.
+
+## The input pair's well
+
+Between the two trips the `pd`-side pair device is nearly off, and its gate
+sees its own n-well through about 32 fF of the 77 fF node. With that well on
+`vdd`, `pd` took 43% of any supply ripple, and 20 mV of ripple at 100 kHz
+moved the interval at 10 nA by about 3%. The pair now has a well of its own,
+`nw`, held by the well filter:
+
+- While `rst` is high the precharge switch ties `nw` to `vdd`, so every
+  conversion starts with the well at the supply.
+- Between resets `nw` sits on 1.9 pF of MOS capacitance (the filter's own
+  and the second well capacitor) and is held at `vdd` by a stack of two
+  0.42/10 pfets. The stack is a copy of the hold bias's diode, which a leg
+  of about 4 nA from the bias mirror's input gate sets, so it carries 4 to
+  14 pA over the corners. That keeps the well within a few mV of `vdd`
+  against the pair's junction leakage (0.33 pA at 70 C) and, with its
+  resistance of 1.7 to 7 GOhm, puts the filter's corner near 20 to 100 Hz.
+- The pair's gate and junctions couple the well to `pd` and the tail, so
+  it follows them down during a conversion and sits 31 to 47 mV below `vdd`
+  at the second trip at 10 nA (four corners, extracted channel). The
+  headroom benches hold it 50 mV low.
+
+Benches that compute an operating point with `rst` low (noise, supply
+coupling and the model's characterisation runs) set gmin to 1e-18, since
+ngspice's default of 1e-12 S across each junction would draw more from the
+well than its hold supplies. Transient benches start in reset.
 
 The datasheet, with pins, operating conditions, the conversion sequence,
 every row at every corner, the main curves and the model, is
@@ -197,10 +229,13 @@ crossings to the analog side.
 |---|---|---|
 | `reset_switch` | vdd pd rst vss | nfet_01v8 0.42/4 source follower from vdd |
 | `pd_cap` | pd vss | cap_mim_m3_1 2 x 2 um, about 9 fF |
-| `preamp` | vdd vss inp inn out vbp | pfet_01v8_lvt pair 20/1 in four fingers each (n-well on vdd), nfet_01v8_lvt mirror 12/0.35 with 11.7 kOhm of res_high_po in each source, pfet tail of 22 units of 3/2 at 3.67 uA |
+| `preamp` | vdd vss inp inn out vbp nw | pfet_01v8_lvt pair 20/1 in four fingers each, in its own n-well `nw`, nfet_01v8_lvt mirror 12/0.35 with 11.7 kOhm of res_high_po in each source, pfet tail of 22 units of 3/2 at 3.67 uA around the 3/2 diode that sets vbp |
 | `gain_stage` | vdd vss in out vbp | nfet_01v8_lvt common source 1.4/0.25 with a 0.33 uA pfet load (two 3/2 units) from a filtered vbp, then an inverter |
 | `ref_select` | vdd vss vref1 vref2 sel out | two CMOS transmission gates 0.84/0.15 with half-size dummies, local inverter for `sel_b` |
-| `bias` | vdd vss ibias vbp | low-voltage cascode nfet mirror of 2/2 units (lvt cascodes) from the 1 uA bench current, cascode gate from an uncascoded device on the input gate, 0.167 uA pfet 3/2 leg for vbp |
+| `bias` | vdd vss ibias vbp | low-voltage cascode nfet mirror of 2/2 units (lvt cascodes) from the 1 uA bench current, cascode gate from an uncascoded device on the input gate; its output cascode sinks the 0.167 uA leg from the vbp diode in the preamp |
+| `well_filter` | vdd vss rst vh nw | inverter on rst driving a 0.42/0.5 pfet precharge switch from vdd to nw, a hold of two 0.42/10 pfets in series on vh, and a 1 pF nfet MOS capacitor (24/5) |
+| `hold_bias` | vdd vss ibias vh | four 0.5/10 nfets in series on the bias mirror's input gate (3 to 5 nA) into a 32/0.5 pfet diode in eight fingers |
+| `well_cap` | nw vss | second well capacitor, nfet MOS capacitor 15/7.5, 0.9 pF |
 | `sequencer` | clk rst comp sel done early stuck count[23:0] | two-flop synchronisers, arming during `rst`, recovery check after blanking, 24-bit saturating counter (`rtl/`) |
 
 ## Layout
@@ -211,8 +246,13 @@ write a cell and paint boxes in um, and place a generated device at a known
 corner of its guard ring. Matching:
 
 - the preamp pair is one 10-finger device in the order dummy, A A, B B, B B,
-  A A, dummy, and the mirror is six pieces in the order dummy, A, B, B, A,
+  A A, dummy, in its own n-well and tap ring (`nw`), 1.47 um from the
+  tail's well, and the mirror is six pieces in the order dummy, A, B, B, A,
   dummy, since each side has its own source resistor
+- the preamp tail is five rows of seven 3/2 fingers with the vbp diode as
+  the centre finger of the centre row; every row ends in a dummy, the diode
+  has a dummy gated off from vdd on each side, and the 22 tail units lie
+  point-symmetrically about it, 11 with the source on each side
 - the mirror's source resistors are one four-strip device (dummy, R1, R2,
   dummy)
 - the bias input and output units are one array (dummy, three inputs,
@@ -220,12 +260,12 @@ corner of its guard ring. Matching:
 - the transmission gates sit beside their dummies, mirrored about the
   output
 
-`layout/channel.tcl` places the six leaves and draws every route by hand.
+`layout/channel.tcl` places the nine leaves and draws every route by hand.
 `pd` is 4.5 um of metal1 from the capacitor's via stack past the reset
-switch's source into `inp`, with a vss line on each side. The extraction
-gives `pd` 0.42 fF to `vsel` (almost all inside the preamp, between the
-interdigitated gate straps), 0.09 fF to `rst`, 0.07 fF to the preamp output
-and no coupling to `comp`, `sel` or `sel_b` above 0.002 fF.
+switch's source into `inp`, with a vss line on each side. `nw` leaves the
+preamp on metal3 below the mirror and runs right to the well filter and
+left to the second well capacitor; `rst` reaches the well filter on
+metal4 across the channel. AREAS_AND_WIRING_SENTENCE
 
 | Cell | Area (um2) | Wiring (fF) |
 |---|---|---|
@@ -239,8 +279,9 @@ and no coupling to `comp`, `sel` or `sel_b` above 0.002 fF.
 
 ## Conversion sequence
 
-- While `rst` is high (2 us in the benches) `pd` is charged, `sel` is low and
-  the counter is clear. The sequencer arms once it has seen the synchronised
+- While `rst` is high (2 us in the benches) `pd` is charged, the pair's well
+  is tied to `vdd` (within 10 mV in 110 to 190 ns from 0 V), `sel` is low
+  and the counter is clear. The sequencer arms once it has seen the synchronised
   `comp` high for two clocks.
 - The first synchronised trip starts the counter and raises `sel`. The
   comparator is blanked for four clocks counted at the comparator from the
