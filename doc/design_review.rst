@@ -454,8 +454,12 @@ fix as built or the step that carries it. "Full run" means
        schematic" while their benches simulate extractions, and the
        datasheet's source column was fixed by row name.
      - low
-     - A ``tool:`` row on ``signoff/pending`` records the label. The
-       datasheet's source column is read from each run's ``cells.spice``.
+     - The datasheet's source column is read from each run's
+       ``cells.spice``, and its open items record the label. A ``tool:``
+       row on ``signoff/pending`` was tried: the label is not a failing
+       item of the run (its ``report.json`` holds only a note on the kit's
+       buffer cell), and ``signoff`` then reports that nothing fails under
+       the row and asks for it to be removed, so it was removed.
      - ``tests/datasheet.test`` (17 cases); ``make datasheet-table`` from
        the full run.
    * - D-9
