@@ -221,12 +221,6 @@ configuration "on the schematic", because the kit's buffer cells have no
 layout, even where every cell of the design in the bench is extracted. The
 column "From" gives what was simulated.
 
-The table above was generated at commit 0840558 by the earlier generator,
-which set the column "From" by row name and dropped "on the schematic" from
-the status. In it the start-up, bias-step and headroom rows read "extracted
-channel", while their benches simulate the extracted bias, preamp and gain
-stage. The table of the next full run reads both from the run.
-
 The spread rows use the combined device models that ``signoff`` loads,
 whose MIM mismatch term is 0.24% of the 2 x 2 um plate. The stock model of
 the kit gives 1.4% of the plate, about 0.17% of the node. As an estimate
@@ -247,7 +241,9 @@ Transfer and spread
 
 Both plots are from the model at tt_27c_1v80, made by
 ``make model-records`` on 2026-12-21 at commit 0840558, whose figures at
-every corner are in ``doc/model_records.rst``. The transfer converts once
+every corner are in ``doc/model_records.rst``. They are of the channel
+before its input pair got a well of its own and were not run again; the
+model does not yet carry that well. The transfer converts once
 at each photocurrent from dark to 10 nA. Interval times photocurrent stays
 within 0.4% from 1 nA to 10 nA at every corner, with one conversion's
 comparator noise in each point, and within 1% down to 10 pA. Below that the
@@ -282,8 +278,9 @@ two trip offsets and the reset level), with fixed seeds in Icarus Verilog.
      - 0.75%
      - 1.63%
 
-The fixed-pattern figures agree with the 30-sample transistor spread of the
-table above (0.08% to 0.27%), and the single-reference spread shows what the
+The fixed-pattern figures agreed with the 30-sample transistor spread of
+that channel (0.08% to 0.27%); the table above gives 0.07% to 0.38% for
+the channel as it is now. The single-reference spread shows what the
 second reference removes.
 
 Comparator noise
@@ -294,7 +291,8 @@ Comparator noise
 
 The input-referred noise density at both trip points, at tt_27c_1v80 on the
 extracted channel, made by ``make noise-plot`` on 2026-12-21 at commit
-0840558. It is a ``.noise`` estimate. The density is about 44 nV/sqrt(Hz)
+0840558, before the pair's well change, and not run again. It is a
+``.noise`` estimate. The density is about 44 nV/sqrt(Hz)
 and white from 300 kHz to 50 MHz.
 
 The ``noise`` row refers the comparator's noise to ``pd``, with the
@@ -314,29 +312,30 @@ it to the same 0.6 mV, and it misses at fs_70c_1v62.
      - ff_70c_1v98
      - fs_70c_1v62
    * - Referred to ``pd``, trip at 0.6 V
-     - 0.470
-     - 0.440
+     - 0.471
+     - 0.442
      - 0.530
-     - 0.558
+     - 0.560
    * - Referred to ``pd``, trip at 0.2 V
-     - 0.453
+     - 0.452
      - 0.416
      - 0.514
-     - 0.570
+     - 0.574
    * - Differential, trip at 0.6 V
      - 0.511
-     - 0.478
-     - 0.575
-     - 0.603
+     - 0.477
+     - 0.576
+     - 0.602
    * - Differential, trip at 0.2 V
      - 0.492
      - 0.453
      - 0.558
-     - 0.614
+     - 0.616
 
-These figures are from the extracted channel, made by
-``signoff sim signoff/nestic.toml noise startup`` at the four corners on
-2026-12-21 at commit 388b96d.
+These figures are from the extracted channel, in the run of
+``signoff run signoff/nestic.toml`` by ``make test`` at commit 928c0d3 on
+2026-12-21. The noise runs set gmin to 1e-18, so that the input pair's
+well sits on its pA hold at ``vdd`` in the operating point.
 
 Start-up
 --------
@@ -358,38 +357,89 @@ fails both rows.
      - ff_70c_1v98
      - fs_70c_1v62
    * - Supply ramped from 0 V in 1 us
-     - 2.84
-     - 3.20
-     - 2.51
-     - 2.84
+     - 2.87
+     - 3.24
+     - 2.54
+     - 2.87
    * - Supply up, bias from the zero-current state
-     - 2.41
-     - 2.94
-     - 1.83
-     - 2.26
+     - 2.47
+     - 2.99
+     - 1.89
+     - 2.31
    * - Supply ramped from 0 V in 10 us, from the start of the ramp
-     - 10.05
-     - 8.05
-     - 10.11
-     - 10.03
+     - 10.06
+     - 8.07
+     - 10.12
+     - 10.04
 
 The bench places the extracted bias, node capacitor, preamp and gain stage
 on their own.
 The figures are from the same run as the noise figures above. With the slow
 ramp the tail follows the supply and settles as the ramp ends.
 
+Supply ripple
+-------------
+
+The input pair's n-well is its own node, ``nw``. While ``rst`` is high a
+precharge switch ties it to ``vdd``. Between resets it sits on 1.9 pF and is
+held at ``vdd`` by a 4 to 14 pA copy of the hold bias's diode, so the
+ripple on ``vdd`` reaches it through a low-pass near 20 to 100 Hz. With the
+well on ``vdd``, as before, ``pd`` took 43% of the ripple at every frequency.
+The project's row ``pd_supply_coupling`` takes the ripple on ``pd`` over the
+ripple on ``vdd`` with ``pd`` held between the references and ``sel`` high,
+from an ``.ac`` run of the extracted channel:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ripple on ``pd`` over ripple on ``vdd``
+     - tt_27c_1v80
+     - ss_0c_1v62
+     - ff_70c_1v98
+     - fs_70c_1v62
+   * - 100 kHz
+     - 1.34%
+     - 1.27%
+     - 1.46%
+     - 1.52%
+   * - 1 MHz
+     - 3.76%
+     - 3.42%
+     - 4.34%
+     - 4.82%
+   * - 10 MHz
+     - 2.77%
+     - 2.73%
+     - 2.97%
+     - 3.35%
+   * - Largest from 10 kHz to 100 MHz, near 100 MHz
+     - 10.6%
+     - 10.0%
+     - 11.7%
+     - 12.6%
+
+The row's limit is 5%, so it stands on ``signoff/pending``. Near 100 MHz
+the tail follows ``vdd`` through its junctions and the tail array's wiring,
+and the ``pd``-side device's overlap carries it to ``pd``. Around 1 MHz the
+bench's 0.5 pF across the bias source modulates the ``vbp`` leg. The
+figures are from the same run as the table above. Within a conversion the
+well follows ``pd`` and the tail down through the pair, and sits 31 to
+47 mV below ``vdd`` at the second trip at 10 nA. The headroom rows hold it
+50 mV low.
+
 Power and area
 --------------
 
-The analog channel draws 9.60 uW from ``vdd`` at tt_27c_1v80 over a
+The analog channel draws 9.62 uW from ``vdd`` at tt_27c_1v80 over a
 conversion at 10 nA, the 1 uA bias current included and the sequencer
 excluded. The preamp tail takes 3.67 uA, the gain stage 0.33 uA, and the
-bias its 1 uA input and a 0.17 uA leg for ``vbp``.
+bias its 1 uA input, a 0.17 uA leg through the ``vbp`` diode and about
+4 nA through the hold bias.
 
 .. image:: channel_layout.png
    :alt: The drawn analog channel
 
-The analog channel is 62.3 x 56.2 um (3504 um2), made by ``make layout``
+The analog channel is 63.5 x 56.2 um (3571 um2), made by ``make layout``
 from the Magic Tcl scripts in ``layout/``. The sequencer and counter place
 and route in the stock OpenROAD flow for sky130hd as 227 cells with
 2,313 um2 of cell area in a core of 4,414 um2, in the ``flow`` bench of the
@@ -495,16 +545,27 @@ Open items
 ----------
 
 Every row and part of the specification is built and met.
-``signoff/pending`` lists one row of our own, ``noise_differential``, which
-misses at fs_70c_1v62 (0.603 and 0.614 mV against 0.6 mV) and meets at the
-other corners. Closing it needs more preamp tail current. Three more points
-are written down plainly:
+``signoff/pending`` lists two rows of our own. ``noise_differential``
+misses at fs_70c_1v62 (0.602 and 0.616 mV against 0.6 mV) and meets at the
+other corners; closing it needs about 5% more preamp tail current, which
+the power row cannot give. ``pd_supply_coupling`` misses at every corner
+near 100 MHz (10.0 to 12.6% against 5%), as the section on supply ripple
+says. More points are written down plainly:
 
 - The dynamic-range stretch row is missed at every corner (95.33 to
   99.99 dB against 100 dB), for the reason above. It gates nothing.
 - Rows met with under 10% to spare are marked thin in the table above:
-  the comparator noise at fs_70c_1v62 and at 70 C and 1.62 V (5%), the
-  power (4%) and the dark pixel's interval at ss_0c_1v62 (7%).
+  the comparator noise at fs_70c_1v62 and at 70 C and 1.62 V (4%), the
+  power (4%), the pair's headroom at fs_70c_1v62 with the well 50 mV low
+  (8%) and the dark pixel's interval at ss_0c_1v62 (8%).
+- The preamp tail current spreads by 6.0 to 7.3% over the mismatch
+  samples, most of it from the bias's single output unit and the single
+  ``vbp`` diode unit. It is printed with no limit; the noise rows are
+  judged at the nominal tail current.
+- The model does not carry the input pair's well, which sags through the
+  pair during a conversion and recovers over milliseconds. Its agreement at
+  1 nA is 0.11 to 0.29%, and the transfer and spread records above are of
+  the channel before the change.
 - The words "on the schematic" that ``signoff`` gives every row of this
   configuration are not a failing item. A run's ``report.json`` holds only a
   note that the kit's buffer cell is simulated from its SPICE netlist. A

@@ -80,64 +80,92 @@ every row at every corner, the main curves and the model, is
 ## Results
 
 The figures of the channel's configuration come from
-`signoff run signoff/nestic.toml` at commit 0840558 on 2026-12-21, which
-ended SIGNOFF PASS: 24 of 24 rows, the lock and 3 of 3 planted faults. It
-ran on 8 cores beside `make model-records` and took 26 minutes. Later
-commits let the measurement procedures share their sigma and deviation
-code, let the logic benches share their Icarus runner, and added the
-documents and plots. `.ci/run` on a clean clone of commit bf24d34 with an
-empty HOME then passed the 324 Tcl tests, ended SIGNOFF PASS in all eight
-configurations and gave the same `values.csv` in each as the runs cited
-here. It took 18.5 minutes on 8 cores.
+`signoff run signoff/nestic.toml`, run by `make test` at commit 928c0d3 on
+2026-12-21 alone on 8 cores, which ended SIGNOFF OPEN: 25 of 27 rows
+met, the two missed rows on `signoff/pending`, the lock and 3 of 3 planted
+faults. The whole `make test` took MAKETIME minutes, the configuration's
+rows 32 minutes of it. The commits after it change only documents,
+pictures and `signoff/pending`, and add the crossings of the new leaves.
+`.ci/run` on a clean clone of CICOMMIT with an empty HOME then CIRESULT
 
 Every row of the specification is judged on the extracted channel or on
 the model built from it: each bench that instantiates the channel
-(conversion, mismatch, reset rejection, kickback, linearity, power, noise)
-simulates the channel as Magic extracts it, with the coupling capacitance of
-its routes, `preamp_dc`, `startup` and `bias_step` simulate the drawn
-leaves' own extractions, and the model bench characterises the extracted
-channel at each corner. The kit's buffer cells at the logic crossings are
-the kit's SPICE. The run folders' `cells.spice` name each netlist
-("channel, extracted by Magic"). Note that `signoff` labels the rows of the
-`models` configuration "on the schematic" all the same, while the
-channel's own `analog` configuration labels the same netlist "on the
-layout". The noise figures are estimates from `.noise`, since ngspice has
-no periodic noise analysis. Figures are worst cases over the corner's runs;
-a row met with under 10% to spare is called thin.
+(conversion, mismatch, reset rejection, kickback, linearity, power, noise,
+supply coupling) simulates the channel as Magic extracts it, with the
+coupling capacitance of its routes, `preamp_dc`, `startup` and `bias_step`
+simulate the drawn leaves' own extractions, and the model bench
+characterises the extracted channel at each corner. The kit's buffer cells
+at the logic crossings are the kit's SPICE. The run folders' `cells.spice`
+name each netlist, and the datasheet's column "From" is read from them.
+`signoff` labels every row of this `models` configuration "on the
+schematic" all the same, because the buffer cells have no layout; the
+label is not an item of the run, so no pending row stands for it. The
+noise figures are estimates from `.noise`, since ngspice has no periodic
+noise analysis. Figures are worst cases over the corner's runs; a row met
+with under 10% to spare is called thin.
 
 | Row | Limit | tt_27c_1v80 | ss_0c_1v62 | ff_70c_1v98 | fs_70c_1v62 | Status |
 |---|---|---|---|---|---|---|
-| Conversion at typical, count against interval | 1 LSB | 0.067 LSB |  |  |  | met |
-| Conversion at every corner | 1 LSB | 0.067 LSB | 0.045 LSB | 0.157 LSB | 0.145 LSB | met |
-| Spread at 10 nA, sigma over mean, 30 samples | 1.5% | 0.09% | 0.10% | 0.08% | 0.27% | met |
-| Spread, stretch goal | 0.5% | 0.09% | 0.10% | 0.08% | 0.27% | met (stretch) |
-| Spread of the single-reference interval, for comparison | none | 1.32% | 2.21% | 0.92% | 2.00% | measured |
-| Reset rejection, 1 nA and 10 nA | 1 % | 0.00023 % | 0.00067 % | 0.00043 % | 0.0015 % | met |
-| Kickback at the first trip | 10 mV | 0.066 mV | 0.055 mV | 0.072 mV | 0.071 mV | met |
-| Kickback at the reference switch | 10 mV | 3.59 mV | 3.10 mV | 4.33 mV | 4.44 mV | met |
-| Linearity, 1 nA to 10 nA | 3 % | 0.082 % | 0.079 % | 0.097 % | 0.103 % | met |
-| Comparator noise, 10 kHz to 100 MHz, at 0.6 V and 0.2 V | 0.6 mV | 0.470 mV | 0.440 mV | 0.530 mV | 0.570 mV | met, thin (5% to spare) |
-| Power, analog supply with the bias current | 10 uW | 9.60 uW |  |  |  | met, thin (4% to spare) |
-| Start-up of the preamp tail current | 10 us | 2.84 us | 3.20 us | 2.51 us | 2.84 us | met |
-| Model against transistors, interval at 1 nA | 2 % | 0.027 % | 0.026 % | 0.023 % | 0.024 % | met |
+| Conversion at typical, count against interval | 1 LSB | 0.791 LSB |  |  |  | met |
+| Conversion at every corner | 1 LSB | 0.791 LSB | 0.459 LSB | 0.0503 LSB | 0.0113 LSB | met |
+| Spread at 10 nA, sigma over mean, 30 samples | 1.5% | 0.07% | 0.08% | 0.07% | 0.38% | met |
+| Spread, stretch goal | 0.5% | 0.07% | 0.08% | 0.07% | 0.38% | met (stretch) |
+| Spread of the single-reference interval, for comparison | none | 1.23% | 2.05% | 0.87% | 1.87% | measured |
+| Reset rejection, 1 nA and 10 nA | 1 % | 0.049 % | 0.059 % | 0.041 % | 0.04 % | met |
+| Kickback at the first trip | 10 mV | 0.071 mV | 0.068 mV | 0.06 mV | 0.068 mV | met |
+| Kickback at the reference switch | 10 mV | 4.43 mV | 3.88 mV | 5.25 mV | 5.61 mV | met |
+| Linearity, 1 nA to 10 nA | 3 % | 0.107 % | 0.112 % | 0.116 % | 0.108 % | met |
+| Comparator noise referred to pd, 10 kHz to 100 MHz, at 0.6 V and 0.2 V | 0.6 mV | 0.471 mV | 0.442 mV | 0.530 mV | 0.574 mV | met, thin (4% to spare) |
+| Power, analog supply with the bias current | 10 uW | 9.62 uW |  |  |  | met, thin (4% to spare) |
+| Start-up of the preamp tail current | 10 us | 2.87 us | 3.24 us | 2.54 us | 2.87 us | met |
+| Model against transistors, interval at 1 nA | 2 % | 0.16 % | 0.16 % | 0.11 % | 0.29 % | met |
 | Dynamic range, dark current to 10 nA, on the model | at least 100 dB | 99.94 dB | 99.99 dB | 95.34 dB | 95.33 dB | missed (stretch) |
 | Logic bench around the model, failed checks | 0 | 0 |  |  |  | met |
 | Outputs unknown after reset in Icarus | 0 | 0 |  |  |  | met |
 | Router violations in the stock flow | 0 | 0 |  |  |  | met |
 | Setup and hold slack at the slow library, 5% derate | at least 0 ns | 1.40 ns, 0.60 ns |  |  |  | met |
 | Setup and hold slack at the fast library, 5% derate | at least 0 ns | 1.81 ns, 0.15 ns |  |  |  | met |
-| Noise at 70 C and 1.62 V (our own row) | 0.6 mV | 0.543 mV | 0.542 mV | 0.548 mV | 0.570 mV | met, thin (5% to spare) |
-| Pair headroom at the 0.2 V trip (our own row) | at least 50 mV | 293 mV | 339 mV | 230 mV | 57.2 mV | met |
-| Pair headroom at 70 C and 1.62 V (our own row) | at least 50 mV | 223 mV | 268 mV | 179 mV | 57.2 mV | met |
+| Noise at 70 C and 1.62 V (our own row) | 0.6 mV | 0.546 mV | 0.546 mV | 0.549 mV | 0.574 mV | met, thin (4% to spare) |
+| Noise referred differentially (our own row) | 0.6 mV | 0.511 mV | 0.477 mV | 0.576 mV | 0.616 mV | missed at fs_70c_1v62, pending |
+| Pair headroom at the 0.2 V trip, well 50 mV low (our own row) | at least 50 mV | 289 mV | 334 mV | 226 mV | 54 mV | met, thin (8% to spare) |
+| Pair headroom at 70 C and 1.62 V (our own row) | at least 50 mV | 219 mV | 263 mV | 175 mV | 54 mV | met, thin (8% to spare) |
+| Supply ripple on pd, 10 kHz to 100 MHz (our own row) | 5 % | 10.6 % | 10 % | 11.7 % | 12.6 % | missed, pending |
 | Bias loop overshoot after a 10% step (our own row) | 20 % | 0 % | 0 % | 0 % | 0 % | met |
-| Bias loop settling to 1% (our own row) | 2000 ns | 663 ns | 644 ns | 710 ns | 722 ns | met |
-| Dark pixel's interval within the counter, on the model (our own row) | 335.5 ms | 294.3 ms | 312.4 ms | 165.1 ms | 172.3 ms | met, thin (7% to spare) |
+| Bias loop settling to 1% (our own row) | 2000 ns | 679 ns | 660 ns | 728 ns | 738 ns | met |
+| Start from the zero-current bias state (our own row) | 10 us | 2.47 us | 2.99 us | 1.89 us | 2.31 us | met |
+| Preamp tail current spread, 30 samples (our own row) | none | 6.75% | 7.29% | 6.06% | 6.04% | measured (stretch) |
+| Dark pixel's interval within the counter, on the model (our own row) | 335.5 ms | 290.5 ms | 307.7 ms | 163.1 ms | 170.2 ms | met, thin (8% to spare) |
 
 The logic and flow rows have no process corner, so they stand at
 tt_27c_1v80 alone. The flow times its own slow (1.60 V, 100 C) and fast
 (1.95 V, -40 C) libraries. The slow setup slack is the 2 ns bound on the
 asynchronous inputs into their first synchroniser flop. Between registers
-the slack is about 8.5 ns.
+the slack is about 8.5 ns. The count error of the conversion rows is the
+residue of one clock's quantisation: both trips pass the same
+synchroniser, so the count lies within one clock of the crossing interval,
+and where in that clock the interval ends moves with the node's
+capacitance.
+
+The `noise` row refers the comparator's noise to `pd`, where the signal
+enters, with the reference entering through its 5 kOhm, 1 pF line. Referred
+differentially, with half the source on each input and the reference half
+after its line, it reads about 8% higher, and our own row
+`noise_differential` misses at fs_70c_1v62 (0.602 and 0.616 mV). The noise
+goes about as the inverse square root of the tail current, and the 4% left
+on the power row does not buy the 5% more current that this needs, so the
+row stands on `signoff/pending`.
+
+Our own row `pd_supply_coupling` takes the ripple on `pd` over the ripple
+on `vdd` from an `.ac` run with `pd` held at 0.4 V through 10 GOhm and `sel`
+high, and judges its largest value from 10 kHz to 100 MHz. With the pair's
+well on its filter, `pd` takes 1.3 to 1.5% at 100 kHz (43% before), 3.4 to
+4.8% at 1 MHz and 2.7 to 3.4% at 10 MHz, but 10.0 to 12.6% near 100 MHz.
+Above 10 MHz the tail moves by up to 47% of the ripple through its
+junctions and 26 fF of tail-array wiring to `vdd` and `vbp`, and the
+`pd`-side device's overlap carries it to `pd`. Between 0.3 and 3 MHz the
+bench's 0.5 pF across the bias source modulates the `vbp` leg. The row
+stands on `signoff/pending`, and the tail array is drawn again with the
+pixel's layout.
 
 The dynamic range is the dark interval over the interval at 10 nA on the
 model, which is 10 nA over the node's dark floor. With the bench's 100 fA
@@ -147,13 +175,15 @@ delay at 10 nA and the node's leakage (0.65 fA at tt_27c_1v80). At 70 C the
 reset switch's `pd` diffusion leaks 71 fA, so the floor is 171 fA and the
 range is 95.3 dB. It is a stretch row and gates nothing.
 
-The model's own records, too long for CI, are in
-[doc/model_records.rst](doc/model_records.rst) (`make model-records`). On a
-thousand pixels at 10 nA the fixed-pattern spread of the two-reference
-interval is 0.056% to 0.32% and that of the single-reference interval 0.75%
-to 1.78%. With one frame's comparator noise the two-reference spread is
-0.16% to 0.38%. Interval times photocurrent stays within 0.4% from 1 nA to
-10 nA, one conversion each with its noise, and within 1% down to 10 pA.
+The model agreement reads 0.11 to 0.29%, up from 0.03%, because the model
+does not carry the pair's well: its node charge comes from ramps at the
+conversion's slopes, and the well's sag and slow relaxation are not in it.
+The records that `make model-records` wrote (in
+[doc/model_records.rst](doc/model_records.rst)) are from the channel
+before the well change, at commit 0840558, and were not run again. On a
+thousand pixels at 10 nA they gave a fixed-pattern spread of the
+two-reference interval of 0.056% to 0.32%, and 0.16% to 0.38% with one
+frame's comparator noise.
 
 The spread rows use the combined device models that `signoff` loads, whose
 MIM mismatch term (0.47% times the square root of 1 um2 over the plate area)
@@ -161,27 +191,30 @@ is 0.24% of the 2 x 2 um plate, or 0.03% of the 74 fF node. The stock
 `cap_mim_m3_1` model of the kit (2.8% over the square root of the plate
 area in um2) gives 1.4% of the plate, about 0.13 fF or 0.17% of the node. As
 an estimate that is not simulated, the root sum of squares of that term and
-the worst simulated spread (0.27% at fs_70c_1v62) is 0.32%, still inside the
-0.5% goal. The bench photodiode's own 30 fF does not vary. Each mismatch
-sample also prints its trip offsets and delays; the offsets (about 5 mV
-sigma) cancel in the interval, while the single-reference interval, which
-keeps them, spreads by up to 2.2%.
+the worst simulated spread (0.38% at fs_70c_1v62) is 0.42%, still inside
+the 0.5% goal. The combined models vary only the threshold of a MOS device,
+with no gate-area or oxide term, so the pair's gate capacitance, about half
+of the node, is the same in every sample. Each mismatch sample also prints
+its trip offsets and delays; the offsets (about 5 mV sigma) cancel in the
+interval, while the single-reference interval, which keeps them, spreads by
+up to 2.1%. Each sample also prints the preamp tail current, which spreads
+by 6.0 to 7.3%, most of it from the bias's single 2/2 output unit and the
+single diode unit. Larger units for both are left for the row's bias.
 
-At the reference switch `pd` dips by 15 to 25 mV within 30 ns
+At the reference switch `pd` dips by 16 to 25 mV within 30 ns
 (`switch_peak_signed_mv`, printed with no limit) and recovers during the
 blanking, long before the second trip. The step that the kickback row
 judges, between lines fitted before the switch and 30 to 50 ns after it, is
-3.1 to 4.4 mV. It is larger than on the schematic (1.8 mV) because the
+3.9 to 5.6 mV. It is larger than on the schematic (1.8 mV) because the
 interdigitated gate straps inside the preamp couple 0.42 fF from `vsel`
-onto `pd`. The printed slope change after the switch (11 to 18%) is taken
-while `pd` is still recovering.
+onto `pd`, and about 0.5 mV of it is the pair's well, which the tail's step
+moves through the pair's channel and junctions.
 
 Each drawn leaf and the assembled channel has its own configuration of kind
 `analog`, which runs DRC (the kit's KLayout deck and Magic's full rules),
-LVS and extraction, and holds one or two rows on that cell alone at the same
-four corners. Their figures come from the CI run of 2026-12-20 at commit
-bda832a, in which all seven ended SIGNOFF PASS. No leaf, layout or
-configuration that they judge has changed since.
+LVS and extraction, and holds one or more rows on that cell alone at the
+same four corners. Their figures come from the same `make test`, in which
+all ten ended SIGNOFF PASS.
 
 | Configuration | Row | Limit | Worst (corner) | DRC, LVS | Status |
 |---|---|---|---|---|---|
@@ -189,34 +222,39 @@ configuration that they judge has changed since.
 | `reset_switch` | `off_leakage` | at most 100 fA | 70.5 fA (fs_70c_1v62) | pass, pass | met, SIGNOFF PASS |
 | `pd_cap` | `plate_capacitance` | 7 to 13.5 fF | 8.2 fF (ff_70c_1v98) | pass, pass | met, SIGNOFF PASS |
 | `ref_select` | `reference_settling` | at most 40 ns | 22.2 ns (ss_0c_1v62) | pass, pass | met, SIGNOFF PASS |
-| `preamp` | `pair_headroom` | at least 50 mV | 57.7 mV (fs_70c_1v62) | pass, pass | met, SIGNOFF PASS |
-| `preamp` | `preamp_gain` | at least 5 | 7.28 (fs_70c_1v62) | pass, pass | met, SIGNOFF PASS |
+| `preamp` | `pair_headroom`, well 50 mV low | at least 50 mV | 54.4 mV (fs_70c_1v62) | pass, pass | met, thin, SIGNOFF PASS |
+| `preamp` | `preamp_gain` | at least 5 | 6.59 (fs_70c_1v62) | pass, pass | met, SIGNOFF PASS |
 | `gain_stage` | `threshold_offset` | -50 to 50 mV | 21.3 mV (fs_70c_1v62) | pass, pass | met, SIGNOFF PASS |
 | `bias` | `vbp_leg_current` | 158 to 175 nA | 168 nA (ff_70c_1v98) | pass, pass | met, SIGNOFF PASS |
-| `channel` | `noise` | at most 0.6 mV | 0.57 mV (fs_70c_1v62 vref=0.2) | pass, pass | met, SIGNOFF PASS |
+| `well_filter` | `well_precharge` | at most 1000 ns | 192 ns (ss_0c_1v62) | pass, pass | met, SIGNOFF PASS |
+| `well_filter` | `well_hold`, 1 pA drawn | at most 10 mV | 5.9 mV (fs_70c_1v62) | pass, pass | met, SIGNOFF PASS |
+| `well_filter` | `well_ripple` at 10 kHz | at most 2% | 1.41% (ss_0c_1v62) | pass, pass | met, SIGNOFF PASS |
+| `hold_bias` | `hold_current` | 2 to 20 pA | 3.9 pA (fs_70c_1v62), 13.8 pA (ss_0c_1v62) | pass, pass | met, SIGNOFF PASS |
+| `well_cap` | `well_capacitance` | at least 0.8 pF | 0.885 pF (fs_70c_1v62) | pass, pass | met, SIGNOFF PASS |
+| `channel` | `noise` | at most 0.6 mV | 0.574 mV (fs_70c_1v62 vref=0.2) | pass, pass | met, thin, SIGNOFF PASS |
 
 Planted faults, each a patch applied to a copy of the project by the
 `faults` check:
 
-| Fault | Where | Caught by, in the run of 0840558 |
+| Fault | Where | Caught by, in the run of 928c0d3 |
 |---|---|---|
-| `comp_beside_pd`: `comp` routed on metal1 beside the unshielded `pd` run | `layout/channel.tcl` | `kickback_trip`, 11.1 to 13.5 mV at the four corners against 10 mV |
+| `comp_beside_pd`: `comp` routed on metal1 beside the unshielded `pd` run | `layout/channel.tcl` | FAULT1 |
 | `swapped_comparator_inputs`: `pd` and `vsel` exchanged at the comparator | `spice/channel.spice` | LVS of the channel configuration |
-| `pd_cap_example_size`: the node capacitor drawn at the generator's example plate of 3.4 x 3.4 um | `layout/pd_cap.tcl` | `model_dark_in_range`, 390 ms at ss_0c_1v62 against 335.5 ms, and above it at tt_27c_1v80 too |
-| `stuck_bound_one_clock_long`: the recovery bound compares with `RECOVERY_CLOCKS` in place of `RECOVERY_CLOCKS - 1` | `rtl/sequencer.sv` | `logic_bench`, 2 failed checks in `stuck_low_after_switch` (count 15, expected 14) |
-
-The swapped inputs were first caught by `conversion_typical`. Now that every
-channel bench simulates the extracted channel, a slip in the channel's
-netlist no longer reaches a simulation, and LVS is the check that guards it.
+| `pd_cap_example_size`: the node capacitor drawn at the generator's example plate of 3.4 x 3.4 um | `layout/pd_cap.tcl` | FAULT3 |
+| `stuck_bound_one_clock_long`: the recovery bound compares with `RECOVERY_CLOCKS` in place of `RECOVERY_CLOCKS - 1` | `rtl/sequencer.sv` | FAULT4 |
 
 Each block's shortest bench was also run once at the crossings of the
 ranges (tt, ff, sf and fs at 70 C and 1.62 V, sf and fs at 0 C and 1.62 V,
-and passives against transistors), outside CI, by `make cross-corners`.
-Every row met there, and the record is `doc/cross_corners.rst`.
+and passives against transistors), outside CI, by `make cross-corners`,
+and every row met there. That record, `doc/cross_corners.rst`, is from the
+channel before the well change and was not run again. The target now also
+runs the well filter's, hold bias's and well capacitor's own benches and
+the supply coupling, and records a missed row before it fails.
 
-`signoff/pending` lists nothing: every row and part of the specification is
-built, and every row that gates is met. The one row missed is the
-dynamic-range stretch row above, which gates nothing.
+`signoff/pending` lists the two missed rows of our own above, with their
+figures. Every row and part of the specification is built, and every row
+of it that gates is met. The one row of the specification that is missed
+is the dynamic-range stretch row, which gates nothing.
 
 ## Blocks
 
@@ -265,17 +303,26 @@ corner of its guard ring. Matching:
 switch's source into `inp`, with a vss line on each side. `nw` leaves the
 preamp on metal3 below the mirror and runs right to the well filter and
 left to the second well capacitor; `rst` reaches the well filter on
-metal4 across the channel. AREAS_AND_WIRING_SENTENCE
+metal4 across the channel. The extraction gives `pd` 0.42 fF to `vsel` (almost all inside
+the preamp, between the interdigitated gate straps), 1.9 fF to `nw`,
+1.2 fF to the tail, 1.0 fF to the mirror diode node, 0.6 fF to `vdd`,
+0.2 fF to `rst`, 0.07 fF to the preamp output and none to `comp`, `sel` or
+`sel_b` above 0.002 fF. The areas are from the `make test` run of 928c0d3,
+and the wiring is the sum of the extraction's coupling lines in the same
+run, those to `vss` included.
 
 | Cell | Area (um2) | Wiring (fF) |
 |---|---|---|
-| `reset_switch` | 12 | 1.9 |
+| `reset_switch` | 12 | 4.4 |
 | `pd_cap` | 11 | 0.7 |
-| `ref_select` | 60 | 16.1 |
-| `preamp` | 774 | 113.3 |
-| `gain_stage` | 157 | 27.8 |
-| `bias` | 403 | 54.3 |
-| `channel` | 3125 | 233.5 |
+| `ref_select` | 60 | 18.1 |
+| `preamp` | 963 | 137.3 |
+| `gain_stage` | 157 | 29.9 |
+| `bias` | 330 | 49.1 |
+| `well_filter` | 266 | 29.7 |
+| `hold_bias` | 163 | 28.5 |
+| `well_cap` | 158 | 5.5 |
+| `channel` | 3571 | 338.0 |
 
 ## Conversion sequence
 
