@@ -309,26 +309,24 @@ stack_at $cap_gate_x $cap_gate_y 3
 
 # WELL FILTER AND HOLD BIAS SUPPLIES
 # The vss strap runs on under the filter. The hold bias takes vss from the
-# bias's riser beside it, and vdd from the gain stage's rail over that
-# riser on metal2. A metal1 riser on the right carries vdd down to the
-# filter's top rail.
+# bias's riser beside it. vdd comes down the right edge from the top strap
+# on metal3, past the bias, to a metal1 riser that joins the hold bias's
+# rail and the filter's top rail. The corridor between the gain stage and
+# the bias's vss riser stays free for a route to the left edge.
 set filter_right [expr {[lindex $origin(well_filter) 0] + [edge well_filter right]}]
 set hold_left [expr {[lindex $origin(hold_bias) 0] + [edge hold_bias left]}]
 set hold_right [expr {[lindex $origin(hold_bias) 0] + [edge hold_bias right]}]
 paint_box metal1 [expr {$vss_strap_right - 0.5}] $bottom_edge $filter_right [expr {[at_y well_filter vss] + 0.13}]
 set hold_vss_y [at_y hold_bias vss]
 hline metal1 [expr {$vss_strap_right - 0.2}] [expr {$hold_left + 0.3}] $hold_vss_y 0.13
-set hop_left [expr {$gain_right + 0.35}]
-set hop_right [expr {$hold_left + 1.5}]
-hline metal1 [expr {$gain_right - 0.2}] [expr {$hop_left + 0.18}] $gain_vdd_y 0.13
-stack_at $hop_left $gain_vdd_y 3
-hline metal3 [expr {$hop_left - 0.15}] [expr {$hop_right + 0.15}] $gain_vdd_y 0.15
-stack_at $hop_right $gain_vdd_y 3
 set filter_vdd_y [at_y well_filter vdd]
 set vdd_riser_x [expr {$hold_right + 0.9}]
 hline metal1 [expr {$hold_right - 0.3}] [expr {$vdd_riser_x + 0.25}] $gain_vdd_y 0.13
 paint_box metal1 [expr {$vdd_riser_x - 0.25}] [expr {$filter_vdd_y - 0.13}] \
     [expr {$vdd_riser_x + 0.25}] [expr {$gain_vdd_y + 0.13}]
+vline metal3 $vdd_riser_x [expr {$gain_vdd_y - 0.15}] [expr {$top_strap_y + 0.15}] 0.15
+stack_at $vdd_riser_x $gain_vdd_y 3
+stack_at $vdd_riser_x $top_strap_y 3
 
 # VH
 # From the hold bias's left edge down to the filter's, on metal2 beside
