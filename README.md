@@ -83,8 +83,8 @@ The figures of the channel's configuration come from
 `signoff run signoff/nestic.toml`, run by `make test` at commit 928c0d3 on
 2026-12-21 alone on 8 cores, which ended SIGNOFF OPEN: 25 of 27 rows
 met, the two missed rows on `signoff/pending`, the lock and 3 of 3 planted
-faults. The whole `make test` took MAKETIME minutes, the configuration's
-rows 32 minutes of it. The commits after it change only documents,
+faults. The whole `make test` took 52 minutes, the configuration's rows
+32 minutes and its planted faults 16 minutes of it. The commits after it change only documents,
 pictures and `signoff/pending`, and add the crossings of the new leaves.
 `.ci/run` on a clean clone of CICOMMIT with an empty HOME then CIRESULT
 
@@ -238,10 +238,10 @@ Planted faults, each a patch applied to a copy of the project by the
 
 | Fault | Where | Caught by, in the run of 928c0d3 |
 |---|---|---|
-| `comp_beside_pd`: `comp` routed on metal1 beside the unshielded `pd` run | `layout/channel.tcl` | FAULT1 |
+| `comp_beside_pd`: `comp` routed on metal1 beside the unshielded `pd` run | `layout/channel.tcl` | `kickback_trip`, 13.3 mV at tt_27c_1v80 against 10 mV (CIFAULT1) |
 | `swapped_comparator_inputs`: `pd` and `vsel` exchanged at the comparator | `spice/channel.spice` | LVS of the channel configuration |
-| `pd_cap_example_size`: the node capacitor drawn at the generator's example plate of 3.4 x 3.4 um | `layout/pd_cap.tcl` | FAULT3 |
-| `stuck_bound_one_clock_long`: the recovery bound compares with `RECOVERY_CLOCKS` in place of `RECOVERY_CLOCKS - 1` | `rtl/sequencer.sv` | FAULT4 |
+| `pd_cap_example_size`: the node capacitor drawn at the generator's example plate of 3.4 x 3.4 um | `layout/pd_cap.tcl` | `model_dark_in_range`, 386 ms at ss_0c_1v62 against 335.5 ms, and above it at tt_27c_1v80 too |
+| `stuck_bound_one_clock_long`: the recovery bound compares with `RECOVERY_CLOCKS` in place of `RECOVERY_CLOCKS - 1` | `rtl/sequencer.sv` | `logic_bench`, 2 failed checks in `stuck_low_after_switch` (count 15, expected 14) |
 
 Each block's shortest bench was also run once at the crossings of the
 ranges (tt, ff, sf and fs at 70 C and 1.62 V, sf and fs at 0 C and 1.62 V,
