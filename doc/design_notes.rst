@@ -476,6 +476,14 @@ Drawing the well filter and its routes
 - The metal3 landings of the ``rst`` via stacks were under the layer's
   minimum area; the ``pd`` stack keeps its own narrow landing, since a
   wider one comes within 1.34 um of the capacitor's plate.
+- The hold bias first took ``vdd`` from the gain stage's rail, on metal3
+  across the corridor between the gain stage and the bias's vss riser. The
+  planted fault ``comp_beside_pd`` routes ``comp`` up that corridor to
+  metal4, and in the full run at 928c0d3 its route shorted ``comp`` to
+  that ``vdd``: the fault was reported caught only because the kickback
+  runs printed no figure. ``vdd`` now comes down the right edge from the top
+  strap on metal3, and on a patched copy the fault reads 13.3 mV at
+  tt_27c_1v80, caught by its figure as before.
 
 Moving the vbp diode into the preamp
 ------------------------------------

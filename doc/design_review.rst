@@ -380,7 +380,7 @@ The drawn, extracted and modelled channel was read as a design review reads
 it, with a clean-clone run and short runs of its decks. Nothing found broke
 a row of the specification. Its findings D-1 to D-11 are kept here with the
 fix as built or the step that carries it. "Full run" means
-``signoff run signoff/nestic.toml`` by ``make test`` at commit FULLRUN.
+``signoff run signoff/nestic.toml`` by ``make test`` at commit 928c0d3.
 
 .. list-table::
    :header-rows: 1
