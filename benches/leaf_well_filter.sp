@@ -35,8 +35,8 @@ meas tran precharge_at when error=10m cross=1
 let precharge_ns = precharge_at*1e9
 echo precharge_ns = $&precharge_ns
 
-* The leaf's leakage runs read fA, so gmin goes down to keep it from
-* swamping the pA hold current.
+* The hold runs at picoamperes, and ngspice's default gmin of 1e-12 S a
+* junction would draw as much again from nw.
 option gmin=1e-18
 alter vrst pwl = [ 0 0 ]
 op

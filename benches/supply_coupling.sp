@@ -23,9 +23,8 @@ vrst rst 0 0
 vsel sel 0 {vdd}
 
 * PHOTODIODE NODE
-* Held at 0.4 V through 10 GOhm, a pole near 200 Hz, so over the band the
-* node floats as it does while it discharges. A larger resistor loses the
-* level to gmin.
+* Held at 0.4 V through 10 GOhm, a pole near 200 Hz and below the band, so
+* over the band the node floats as it does while it discharges.
 cphoto pd 0 30f
 vhold hold 0 0.4
 rhold hold pd 1e10
