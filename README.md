@@ -249,7 +249,11 @@ and passives against transistors), outside CI, by `make cross-corners`,
 and every row met there. That record, `doc/cross_corners.rst`, is from the
 channel before the well change and was not run again. The target now also
 runs the well filter's, hold bias's and well capacitor's own benches and
-the supply coupling, and records a missed row before it fails.
+the supply coupling, and records a missed row before it fails. The three
+new leaves' benches were run at the same crossings by `signoff sim` on
+their crossing configurations at commit 1f2066e: every row met, the
+closest being `well_hold` at 7.7 mV (sf_70c_1v62) against 10 mV and
+`well_ripple` at 1.41% (ss_0c_1v62) against 2%.
 
 `signoff/pending` lists the two missed rows of our own above, with their
 figures. Every row and part of the specification is built, and every row
