@@ -333,8 +333,8 @@ it to the same 0.6 mV, and it misses at fs_70c_1v62.
      - 0.616
 
 These figures are from the extracted channel, in the run of
-``signoff run signoff/nestic.toml`` by ``make test`` at commit 928c0d3 on
-2026-12-21. The noise runs set gmin to 1e-18, so that the input pair's
+``signoff run signoff/nestic.toml`` by ``.ci/run`` on a clean clone of
+1f2066e on 2026-12-21. The noise runs set gmin to 1e-18, so that the input pair's
 well sits on its pA hold at ``vdd`` in the operating point.
 
 Start-up
@@ -409,7 +409,7 @@ from an ``.ac`` run of the extracted channel:
      - 4.82%
    * - 10 MHz
      - 2.77%
-     - 2.73%
+     - 2.72%
      - 2.97%
      - 3.35%
    * - Largest from 10 kHz to 100 MHz, near 100 MHz

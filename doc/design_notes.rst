@@ -482,8 +482,8 @@ Drawing the well filter and its routes
   metal4, and in the full run at 928c0d3 its route shorted ``comp`` to
   that ``vdd``: the fault was reported caught only because the kickback
   runs printed no figure. ``vdd`` now comes down the right edge from the top
-  strap on metal3, and on a patched copy the fault reads 13.3 mV at
-  tt_27c_1v80, caught by its figure as before.
+  strap on metal3, and the fault is caught by its figure again, 11.5 to
+  13.7 mV at the four corners in the CI run of 1f2066e.
 
 Moving the vbp diode into the preamp
 ------------------------------------

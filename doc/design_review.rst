@@ -380,7 +380,8 @@ The drawn, extracted and modelled channel was read as a design review reads
 it, with a clean-clone run and short runs of its decks. Nothing found broke
 a row of the specification. Its findings D-1 to D-11 are kept here with the
 fix as built or the step that carries it. "Full run" means
-``signoff run signoff/nestic.toml`` by ``make test`` at commit 928c0d3.
+``signoff run signoff/nestic.toml`` as ``.ci/run`` ran it on a clean clone
+of commit 1f2066e.
 
 .. list-table::
    :header-rows: 1
@@ -474,7 +475,9 @@ fix as built or the step that carries it. "Full run" means
      - Every converting transient stops when a copy of ``done`` through
        1 MOhm and 0.1 pF passes half the supply, about 70 ns after
        ``done``; ``tstop`` stays as the safety end.
-     - The whole ``.ci/run`` on a clean clone (CITIME minutes on 8 cores).
+     - The whole ``.ci/run`` on a clean clone (57.5 minutes on 8 cores,
+       over the 30-minute aim: the 1 nA runs and the model bench remain
+       the bulk of it).
    * - D-11
      - ``pd`` takes 42% of any supply ripple through the pair's n-well.
      - high

@@ -80,13 +80,19 @@ every row at every corner, the main curves and the model, is
 ## Results
 
 The figures of the channel's configuration come from
-`signoff run signoff/nestic.toml`, run by `make test` at commit 928c0d3 on
-2026-12-21 alone on 8 cores, which ended SIGNOFF OPEN: 25 of 27 rows
+`signoff run signoff/nestic.toml` as `.ci/run` ran it on a clean clone of
+commit 1f2066e with an empty HOME on 2026-12-21, alone on 8 cores. It
+passed the 364 Tcl tests, ended SIGNOFF PASS in all ten drawn-cell
+configurations, and SIGNOFF OPEN in `signoff/nestic.toml`: 25 of 27 rows
 met, the two missed rows on `signoff/pending`, the lock and 3 of 3 planted
-faults. The whole `make test` took 52 minutes, the configuration's rows
-32 minutes and its planted faults 16 minutes of it. The commits after it change only documents,
-pictures and `signoff/pending`, and add the crossings of the new leaves.
-`.ci/run` on a clean clone of CICOMMIT with an empty HOME then CIRESULT
+faults, with exit 0. It took 57.5 minutes: the configuration's rows 37
+minutes and its planted faults 17, most of it the 1 nA transients and the
+model bench, which the capacitor fault runs again at every corner. That is
+beyond the specification's aim of 30 minutes on 8 cores, which the earlier
+channel met in 21. A `make test` of commit 928c0d3, before the vdd route
+to the hold bias moved, gave the same figures to the precision printed
+here but one (`kickback_switch` at fs_70c_1v62, 5.61 mV). The commits
+after 1f2066e change only documents.
 
 Every row of the specification is judged on the extracted channel or on
 the model built from it: each bench that instantiates the channel
@@ -113,7 +119,7 @@ with under 10% to spare is called thin.
 | Spread of the single-reference interval, for comparison | none | 1.23% | 2.05% | 0.87% | 1.87% | measured |
 | Reset rejection, 1 nA and 10 nA | 1 % | 0.049 % | 0.059 % | 0.041 % | 0.04 % | met |
 | Kickback at the first trip | 10 mV | 0.071 mV | 0.068 mV | 0.06 mV | 0.068 mV | met |
-| Kickback at the reference switch | 10 mV | 4.43 mV | 3.88 mV | 5.25 mV | 5.61 mV | met |
+| Kickback at the reference switch | 10 mV | 4.43 mV | 3.88 mV | 5.25 mV | 5.6 mV | met |
 | Linearity, 1 nA to 10 nA | 3 % | 0.107 % | 0.112 % | 0.116 % | 0.108 % | met |
 | Comparator noise referred to pd, 10 kHz to 100 MHz, at 0.6 V and 0.2 V | 0.6 mV | 0.471 mV | 0.442 mV | 0.530 mV | 0.574 mV | met, thin (4% to spare) |
 | Power, analog supply with the bias current | 10 uW | 9.62 uW |  |  |  | met, thin (4% to spare) |
@@ -213,8 +219,8 @@ moves through the pair's channel and junctions.
 Each drawn leaf and the assembled channel has its own configuration of kind
 `analog`, which runs DRC (the kit's KLayout deck and Magic's full rules),
 LVS and extraction, and holds one or more rows on that cell alone at the
-same four corners. Their figures come from the same `make test`, in which
-all ten ended SIGNOFF PASS.
+same four corners. Their figures come from the same CI run, in which all
+ten ended SIGNOFF PASS.
 
 | Configuration | Row | Limit | Worst (corner) | DRC, LVS | Status |
 |---|---|---|---|---|---|
@@ -236,9 +242,9 @@ all ten ended SIGNOFF PASS.
 Planted faults, each a patch applied to a copy of the project by the
 `faults` check:
 
-| Fault | Where | Caught by, in the run of 928c0d3 |
+| Fault | Where | Caught by, in the CI run of 1f2066e |
 |---|---|---|
-| `comp_beside_pd`: `comp` routed on metal1 beside the unshielded `pd` run | `layout/channel.tcl` | `kickback_trip`, 13.3 mV at tt_27c_1v80 against 10 mV (CIFAULT1) |
+| `comp_beside_pd`: `comp` routed on metal1 beside the unshielded `pd` run | `layout/channel.tcl` | `kickback_trip`, 11.5 to 13.7 mV at the four corners against 10 mV |
 | `swapped_comparator_inputs`: `pd` and `vsel` exchanged at the comparator | `spice/channel.spice` | LVS of the channel configuration |
 | `pd_cap_example_size`: the node capacitor drawn at the generator's example plate of 3.4 x 3.4 um | `layout/pd_cap.tcl` | `model_dark_in_range`, 386 ms at ss_0c_1v62 against 335.5 ms, and above it at tt_27c_1v80 too |
 | `stuck_bound_one_clock_long`: the recovery bound compares with `RECOVERY_CLOCKS` in place of `RECOVERY_CLOCKS - 1` | `rtl/sequencer.sv` | `logic_bench`, 2 failed checks in `stuck_low_after_switch` (count 15, expected 14) |
@@ -311,9 +317,9 @@ metal4 across the channel. The extraction gives `pd` 0.42 fF to `vsel` (almost a
 the preamp, between the interdigitated gate straps), 1.9 fF to `nw`,
 1.2 fF to the tail, 1.0 fF to the mirror diode node, 0.6 fF to `vdd`,
 0.2 fF to `rst`, 0.07 fF to the preamp output and none to `comp`, `sel` or
-`sel_b` above 0.002 fF. The areas are from the `make test` run of 928c0d3,
-and the wiring is the sum of the extraction's coupling lines in the same
-run, those to `vss` included.
+`sel_b` above 0.002 fF. The areas are from the CI run of 1f2066e, and the
+wiring is the sum of the extraction's coupling lines in the same run,
+those to `vss` included.
 
 | Cell | Area (um2) | Wiring (fF) |
 |---|---|---|
@@ -326,7 +332,7 @@ run, those to `vss` included.
 | `well_filter` | 266 | 29.7 |
 | `hold_bias` | 163 | 28.5 |
 | `well_cap` | 158 | 5.5 |
-| `channel` | 3571 | 338.0 |
+| `channel` | 3571 | 340.1 |
 
 ## Conversion sequence
 
