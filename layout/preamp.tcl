@@ -147,7 +147,6 @@ place resistors sky130_fd_pr__res_high_po_0p35 $resistor_x $resistor_y {*}$resis
 
 lassign [ring tail] - tail_ring_y1 tail_ring_x2 tail_ring_y2
 set cell_left [lindex [extent_in nwell -1 $tail_y 1 $tail_ring_y2] 0]
-set cell_top [lindex [extent_in nwell 1 [expr {$tail_ring_y2 - 1}] 2 [expr {$tail_ring_y2 + 1}]] 3]
 set cell_right [lindex [extent_in nwell [expr {$tail_ring_x2 - 1}] $tail_y \
     [expr {$tail_ring_x2 + 1}] $tail_ring_y2] 2]
 
