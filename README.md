@@ -92,7 +92,9 @@ beyond the specification's aim of 30 minutes on 8 cores, which the earlier
 channel met in 21. A `make test` of commit 928c0d3, before the vdd route
 to the hold bias moved, gave the same figures to the precision printed
 here but one (`kickback_switch` at fs_70c_1v62, 5.61 mV). The commits
-after 1f2066e change only documents and comments in two decks.
+after 1f2066e change only documents, comments in two decks, and an unused
+variable dropped from the preamp's layout script, whose drawn view is the
+same.
 
 Every row of the specification is judged on the extracted channel or on
 the model built from it: each bench that instantiates the channel
